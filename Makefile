@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------
+# Makefile   build and test the mavote library
+# ------------------------------------------------------------------
+CELLS      := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/mavote.toml | tr -d '",')
+CI_CORNERS := typ_1p20V_25C slow_1p08V_125C
+TCLSH      ?= tclsh
+TIME        = scripts/timed.sh
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all layout char verilog test unit signoff corners clean
+
+all: verilog
+
+layout:
+	@for cell in $(CELLS); do \
+	    $(TIME) "layout $$cell" $(TCLSH) mavote.tcl views $$cell --layout || exit 1; \
+	done
+
+# both CI corners run side by side, each in its own ngspice session
+char: layout
+	@$(MAKE) --no-print-directory -j2 $(addprefix char-,$(CI_CORNERS))
+
+char-%:
+	@$(TIME) "char $*" $(TCLSH) mavote.tcl char --corner $*
+
+verilog: char
+	@for cell in $(CELLS); do \
+	    $(TIME) "verilog $$cell" $(TCLSH) mavote.tcl verilog $$cell || exit 1; \
+	done
+
+unit:
+	@rm -f build/tests.summary
+	@$(TIME) "unit tests" $(TCLSH) tests/all.tcl
+
+signoff:
+	@$(TIME) "signoff run" scripts/signoff_run.sh
+
+# the tests' summary line is printed again last, for CI's log
+test: all
+	@$(MAKE) --no-print-directory -k unit signoff; status=$$?; \
+	    cat build/tests.summary 2>/dev/null || echo "tests: 0 passed, 1 failed"; \
+	    exit $$status
+
+corners: layout
+	@$(MAKE) --no-print-directory -j3 char-fast_1p32V_m40C char-typ_1p50V_25C char-slow_1p35V_125C
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+..
+   ------------------------------------------------------------------
+   design_review.rst   review findings and where each is covered
+   ------------------------------------------------------------------
+
+=====================
+mavote design review
+=====================
+
+1 Findings of the first review
+==============================
+
+The plan of the library was read against its requirements for faults in
+ordinary operation, at limits and errors, and in run-time budgets. The
+table below gives each finding with the case that fails, its severity,
+the fix taken into the plan and the test or run of this project that
+covers it. Where the covering part is not built yet, the part of the plan
+that will cover it is named and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A hit on QI while CLK is high cannot flip a CBFF-S core, so an
+       upset limit of equal flips on QN and QI fails on a correct cell.
+     - high
+     - The TMR upset bench gates on ``q_flips = 0``, compares each struck
+       core with a lone mav_cbff_1 hit the same way, and requires every
+       core to flip at least once.
+     - Not built. The upset bench (rows upset_tmr_q, upset_tmr_mismatch,
+       upset_tmr_least) and the voter-miswire fault are pending rows.
+   * - R2
+     - Release 1 characterisation took about 22 min a corner at the first
+       estimate, against a 60 min CI on 2 cores.
+     - high
+     - Each probe starts from the stored state by ``.ic`` and simulates
+       one edge; constraint searches are seeded from the neighbouring
+       grid point and stop at a 5 ps bracket.
+     - The characteriser prints one time line a cell and corner in the CI
+       log.
+   * - R3
+     - ``views`` characterised a cell and ``char`` did it again.
+     - high
+     - ``views --layout`` writes only GDS, LEF and the extracted netlist,
+       and ``make`` runs ``char`` once a corner.
+     - The CI log shows one ``char`` line a corner (Makefile targets
+       ``layout`` and ``char``).
+   * - R4
+     - On ihp-sg13g2 the flow ignores ADDITIONAL_LIBS, so synthesis stops
+       on the undefined mav_cbff_1.
+     - high
+     - Liberty goes into ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
+       ADDITIONAL_FAST_LIBS, with CORNERS = slow fast.
+     - Not built. The frame block build is a pending row.
+   * - R5
+     - The resizer removes mav_gfilt_1, whose function is a buffer.
+     - high
+     - ``set_dont_touch`` on every mav\_ instance before placement and the
+       mav\_ cells in DONT_USE_CELLS.
+     - Not built. The block's cell-count test is a pending row.
+   * - R6
+     - A probe at a point where the output never switches stopped the
+       corner, while treating no crossing as late would write a setup for
+       a dead cell.
+     - medium
+     - Each probe ends as captured, not captured or error; bracket ends
+       are simulated first and a bracket whose ends agree is an error.
+     - tcltest cases of the characteriser: a dead cell must fail, a late
+       data edge is an outcome.
+   * - R7
+     - Nothing shows that the bridge conducts; CBG tied to VSS in both
+       views passed every check.
+     - medium
+     - A bridge bench holds CLK high for 50 us and changes D after
+       capture.
+     - Bench ``bridge`` with rows bridge_cbg_high, bridge_xy and
+       bridge_q_kept at both CI corners, and the fault
+       ``cbg_tied_vss``.
+   * - R8
+     - The 16-bit LFSR powers up at zero with no reset and stays locked.
+     - medium
+     - frame_start loads a non-zero seed, and a gate-level simulation of
+       the routed netlist is compared with a reference stream.
+     - Not built. The frame block and its gate-level test are pending
+       rows.
+   * - R9
+     - A fault whose build runs the characteriser crashes on a cell that
+       no longer switches, and a crash is no catch.
+     - medium
+     - Layout faults have no build step, and no fault build
+       characterises.
+     - The faults check of every sign-off run; no ``[[fault]]`` entry of
+       ``signoff/mavote.toml`` has a build step.
+   * - R10
+     - The filter pulse is judged at typ and slow only, where a shortened
+       chain is barely caught.
+     - medium
+     - Filter rows per corner, 435 ps at typ, 690 ps at slow and 300 ps
+       at fast_1p32V_m40C.
+     - Not built. The filter bench and the shortened-chain fault are
+       pending rows.
+   * - R11
+     - The filtered TMR flip-flop's setup is at least its filter time,
+       which contradicts a register that gives up no clock rate.
+     - low
+     - The no-lost-clock-rate claim is made for mav_tmrdff_1 only.
+     - Not built. The datasheet's comparison table is a pending row.
+   * - R12
+     - ``check CELL`` after ``views CELL`` needs the slow Liberty, and
+       ``--only`` cannot select one cell.
+     - low
+     - ``views CELL`` characterises at both CI corners, and ``check``
+       states that its best verdict is SIGNOFF PARTIAL.
+     - ``mavote.tcl check`` prints that statement before it runs
+       signoff; README example.
+
+2 Cases of the second review
+============================
+
+The second review read the plan and the specification without
+simulating. Each case was run, where the part exists, in the shortest
+simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Covered by
+   * - S1
+     - A CLK fall at the grid's slowest slew after D changed while CLK was
+       high could make the CBFF-S capture the new data on the falling
+       edge.
+     - Run on the schematic at tt and ss with a 2.507 ns (20 to 80 %)
+       ramp in both captured states: Q held. The case is kept as a
+       binding row.
+     - Bench ``clkfall`` (row clkfall_q_kept) at both CI corners.
+   * - S2
+     - A setup or hold probe that captured with CQ grown by more than
+       10 % still counted as passing, so the search found the capture
+       limit.
+     - Fixed in the characteriser: a probe passes only with the right
+       final level and CQ at most 1.1 times the settled CQ.
+     - tcltest case of the setup search that rejects a probe captured
+       with CQ 1.2 times settled.
+   * - S3
+     - TMR setup and hold measured at the voted Q hide a core that missed
+       its data.
+     - Not built. The rule (each core's output observed, the worst core
+       published) is in the pending row of mav_tmrdff_1's
+       characterisation.
+     - Pending row.
+   * - S4
+     - The filter rows can pass with one pulse polarity tested.
+     - Not built. The rule (both polarities, the smaller blocked width
+       reported, the long pulse passing in both) is in the pending row of
+       the filter bench.
+     - Pending row.

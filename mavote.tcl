@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------
+# mavote.tcl   command line of the mavote cell library
+# ------------------------------------------------------------------
+# Usage: tclsh mavote.tcl views CELL [--layout]
+#        tclsh mavote.tcl check CELL
+#        tclsh mavote.tcl char --corner NAME [--jobs N] [CELL ...]
+
+set root   [file dirname [file normalize [info script]]]
+set config signoff/mavote.toml
+set ci_corners {typ_1p20V_25C slow_1p08V_125C}
+
+proc fail {message} {
+    return -code error -errorcode MAVOTE $message
+}
+
+# ------------------------------------------------------------------ library
+proc library_cells {} {
+    global root config
+    set path [file join $root $config]
+    if {![file readable $path]} {
+        fail "cannot read $config"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
+        fail "$config has no cells list"
+    }
+    set cells {}
+    foreach {- name} [regexp -all -inline {"([A-Za-z0-9_]+)"} $body] {
+        lappend cells $name
+    }
+    return $cells
+}
+
+proc require_cell {cell} {
+    global root
+    if {$cell ni [library_cells]} {
+        fail "unknown cell '$cell' (library: [join [library_cells] {, }])"
+    }
+    foreach path [list mag/$cell.mag spice/$cell.spice] {
+        if {![file exists [file join $root $path]]} {
+            fail "$cell: missing $path"
+        }
+    }
+}
+
+proc require_tools {args} {
+    foreach tool $args {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on the PATH"
+        }
+    }
+}
+
+proc require_corner {corner} {
+    global ci_corners
+    set known [concat $ci_corners \
+        fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C]
+    if {$corner ni $known} {
+        fail "unknown corner '$corner' (known: [join $known {, }])"
+    }
+}
+
+# Output of each tool goes to the terminal; a non-zero exit stops the command.
+proc run {what args} {
+    global root
+    set status [catch {
+        exec -ignorestderr {*}$args >@ stdout 2>@ stderr
+    } message options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            fail "$what failed (exit [lindex [dict get $options -errorcode] 2])"
+        }
+        fail "$what failed: $message"
+    }
+}
+
+# ------------------------------------------------------------------ views
+proc remove_partial {cell} {
+    global root
+    foreach path [list build/gds/$cell.gds build/lef/$cell.lef] {
+        file delete -force [file join $root $path]
+    }
+}
+
+proc views_layout {cell} {
+    global root config env
+    require_cell $cell
+    require_tools magic signoff
+    file mkdir [file join $root build gds] [file join $root build lef]
+
+    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set env(MAVOTE_CELL) $cell
+    if {[catch {
+        run "magic ($cell)" magic -dnull -noconsole -rcfile $rcfile \
+            [file join $root scripts magic_views.tcl] < /dev/null
+    } message]} {
+        remove_partial $cell
+        fail $message
+    }
+    foreach path [list build/gds/$cell.gds build/lef/$cell.lef] {
+        if {![file exists [file join $root $path]]} {
+            remove_partial $cell
+            fail "$cell: magic wrote no $path"
+        }
+    }
+    run "signoff extract ($cell)" signoff extract $config $cell
+    if {![file exists [file join $root build extracted $cell.spice]]} {
+        fail "$cell: signoff extract wrote no build/extracted/$cell.spice"
+    }
+}
+
+proc characterise {corner jobs cells} {
+    global root
+    require_corner $corner
+    require_tools ngspice
+    foreach cell $cells {
+        require_cell $cell
+    }
+    run "char ($corner)" tclsh [file join $root scripts char.tcl] \
+        --corner $corner --jobs $jobs {*}$cells
+}
+
+proc write_verilog {cell} {
+    global root
+    run "verilog ($cell)" tclsh [file join $root scripts write_verilog.tcl] $cell
+}
+
+# ------------------------------------------------------------------ commands
+proc command_views {arguments} {
+    global ci_corners
+    set layout_only [expr {"--layout" in $arguments}]
+    set rest [lsearch -all -inline -not -exact $arguments --layout]
+    if {[llength $rest] != 1 || [string match -* [lindex $rest 0]]} {
+        fail "usage: views CELL \[--layout\]"
+    }
+    set cell [lindex $rest 0]
+    require_cell $cell
+    if {!$layout_only} {
+        require_tools ngspice
+    }
+    views_layout $cell
+    if {$layout_only} {
+        return
+    }
+    foreach corner $ci_corners {
+        characterise $corner 1 [list $cell]
+    }
+    write_verilog $cell
+}
+
+proc command_check {arguments} {
+    global root config
+    if {[llength $arguments] != 1} {
+        fail "usage: check CELL"
+    }
+    require_cell [lindex $arguments 0]
+    require_tools signoff
+    puts "mavote: signoff judges every listed cell, so the best verdict here is SIGNOFF PARTIAL"
+    set status [catch {
+        exec -ignorestderr signoff run $config --only drc,lvs,logic >@ stdout 2>@ stderr
+    } message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            exit [lindex $code 2]
+        }
+        fail "signoff: $message"
+    }
+}
+
+proc command_char {arguments} {
+    set corner ""
+    set jobs 1
+    set cells {}
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        switch -- $word {
+            --corner { set corner [lindex $arguments [incr i]] }
+            --jobs   { set jobs [lindex $arguments [incr i]] }
+            default {
+                if {[string match -* $word]} {
+                    fail "char: unknown option $word"
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {$corner eq ""} {
+        fail "usage: char --corner NAME \[--jobs N\] \[CELL ...\]"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "char: --jobs takes a whole number of at least 1"
+    }
+    if {$cells eq ""} {
+        set cells [library_cells]
+    }
+    characterise $corner $jobs $cells
+}
+
+proc command_verilog {arguments} {
+    if {[llength $arguments] != 1} {
+        fail "usage: verilog CELL"
+    }
+    require_cell [lindex $arguments 0]
+    write_verilog [lindex $arguments 0]
+}
+
+# ------------------------------------------------------------------ main
+cd $root
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+
+set arguments [lassign $argv command]
+set status [catch {
+switch -- $command {
+    views   { command_views $arguments }
+    check   { command_check $arguments }
+    char    { command_char $arguments }
+    verilog { command_verilog $arguments }
+    upset - block {
+        fail "'$command' is not built yet (see signoff/pending)"
+    }
+    default {
+        fail "unknown command '$command' (views, check, char, verilog)"
+    }
+}
+} message options]
+if {$status} {
+    if {[dict get $options -errorcode] ne "MAVOTE"} {
+        set message "internal error: [dict get $options -errorinfo]"
+    }
+    puts stderr "mavote: $message"
+    exit 1
+}
