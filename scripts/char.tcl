@@ -1,0 +1,732 @@
+# ------------------------------------------------------------------
+# char.tcl   characterise mavote cells into Liberty
+# ------------------------------------------------------------------
+# Usage: tclsh scripts/char.tcl --corner NAME [--jobs N] [CELL ...]
+
+set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder liberty.tcl]
+source [file join $script_folder char session.tcl]
+source [file join $script_folder char search.tcl]
+source [file join $script_folder char bench.tcl]
+
+namespace eval char {
+    variable root [file dirname $script_folder]
+    variable config signoff/mavote.toml
+
+    # Storage nets of each cell's stored state, as shares of VDD
+    variable recipes {
+        mav_cbff_1 {
+            clock  CLK
+            data   D
+            output Q
+            stored {0 {QN 1 QI 0} 1 {QN 0 QI 1}}
+        }
+    }
+
+    variable header_attributes {
+        {delay_model                    bare}
+        {capacitive_load_unit           complex}
+        {current_unit                   string}
+        {leakage_power_unit             string}
+        {pulling_resistance_unit        string}
+        {time_unit                      string}
+        {voltage_unit                   string}
+        {input_threshold_pct_fall       number}
+        {input_threshold_pct_rise       number}
+        {output_threshold_pct_fall      number}
+        {output_threshold_pct_rise      number}
+        {slew_derate_from_library       number}
+        {slew_lower_threshold_pct_fall  number}
+        {slew_lower_threshold_pct_rise  number}
+        {slew_upper_threshold_pct_fall  number}
+        {slew_upper_threshold_pct_rise  number}
+        {nom_process                    number}
+        {nom_temperature                number}
+        {nom_voltage                    number}
+    }
+
+    variable ng
+}
+
+proc char::fail {message} {
+    return -code error -errorcode CHAR $message
+}
+
+# ------------------------------------------------------------------ corners
+proc char::pdk_root {} {
+    global env
+    if {[info exists env(PDK_ROOT)]} {
+        return $env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+proc char::kit_liberty {name} {
+    return [file join [pdk_root] ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$name.lib]
+}
+
+proc char::kit_corners {} {
+    set names {}
+    foreach path [glob -nocomplain [kit_liberty *]] {
+        regexp {sg13g2_stdcell_(.*)\.lib$} [file tail $path] -> name
+        lappend names $name
+    }
+    return [lsort $names]
+}
+
+# A corner is known by the name of the kit's Liberty file, which also
+# gives its voltage and temperature.
+proc char::corner {name} {
+    set pattern {^(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C$}
+    if {![regexp $pattern $name -> speed volts decimals minus degrees]
+            || ![file exists [kit_liberty $name]]} {
+        fail "unknown corner '$name' (kit corners: [join [kit_corners] {, }])"
+    }
+    set section [dict get {typ mos_tt slow mos_ss fast mos_ff} $speed]
+    set vdd [expr {double("$volts.$decimals")}]
+    set temperature [expr {$minus eq "m" ? -$degrees : $degrees}]
+    set header [list \
+        ".lib cornerMOSlv.lib $section" \
+        ".temp $temperature" \
+        ".option reltol=1e-4"]
+    return [dict create name $name section $section vdd $vdd temperature $temperature \
+        header $header]
+}
+
+# Library header and templates of the kit's Liberty for the corner.
+proc char::kit_header {corner} {
+    variable header_attributes
+    set path [kit_liberty [dict get $corner name]]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set end [string first "  cell (" $text]
+    if {$end < 0} {
+        fail "$path holds no cell"
+    }
+    set library [liberty::group [liberty::parse "[string range $text 0 $end-1]\n\}\n"] library]
+    set body [liberty::body $library]
+
+    set attributes {}
+    foreach item $header_attributes {
+        lassign $item name form
+        lappend attributes [list $name [liberty::attribute $body $name] $form]
+    }
+    foreach {key value} [list nom_voltage [dict get $corner vdd] \
+            nom_temperature [dict get $corner temperature]] {
+        if {abs([liberty::attribute $body $key] - $value) > 1e-6} {
+            fail "$path gives $key [liberty::attribute $body $key], not $value"
+        }
+    }
+
+    set operating [liberty::group $body operating_conditions]
+    set operating_body [liberty::body $operating]
+    set conditions [dict create name [dict get $corner name]]
+    foreach key {process temperature voltage} {
+        dict set conditions $key [liberty::attribute $operating_body $key]
+    }
+
+    set templates {}
+    foreach statement $body {
+        lassign $statement type kind arguments template_body
+        if {$type ne "group" || $kind ni {lu_table_template power_lut_template}} continue
+        set variables {}
+        set indices {}
+        foreach key {variable_1 variable_2 variable_3} {
+            set variable [liberty::attribute $template_body $key {}]
+            if {$variable ne ""} {
+                lappend variables $variable
+            }
+        }
+        foreach key {index_1 index_2 index_3} {
+            set index [liberty::attribute $template_body $key {}]
+            if {$index ne ""} {
+                lappend indices [liberty::vector [lindex $index 0] "$kind $key"]
+            }
+        }
+        lappend templates [dict create kind $kind name [lindex $arguments 0] \
+            variables $variables indices $indices]
+    }
+    return [dict create attributes $attributes operating $conditions templates $templates \
+        max_transition [liberty::attribute $body default_max_transition]]
+}
+
+proc char::template {kit name variables} {
+    foreach template [dict get $kit templates] {
+        if {[dict get $template name] eq $name} {
+            if {[dict get $template variables] ne $variables} {
+                fail "kit template $name has variables [dict get $template variables]"
+            }
+            return $template
+        }
+    }
+    fail "the kit's Liberty has no template $name"
+}
+
+# ------------------------------------------------------------------ cells
+proc char::library_cells {} {
+    variable root
+    variable config
+    set path [file join $root $config]
+    if {![file readable $path]} {
+        fail "cannot read $config"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
+        fail "$config has no cells list"
+    }
+    set cells {}
+    foreach {- name} [regexp -all -inline {"([A-Za-z0-9_]+)"} $body] {
+        lappend cells $name
+    }
+    return $cells
+}
+
+proc char::lef_area {cell} {
+    variable root
+    set path [file join $root lef $cell.lef]
+    if {![file readable $path]} {
+        fail "$cell: missing lef/$cell.lef"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set pattern "MACRO\\s+$cell\\M.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
+    if {![regexp $pattern $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        fail "$cell: lef/$cell.lef gives no SIZE for MACRO $cell"
+    }
+    return [expr {$width * $height}]
+}
+
+# ------------------------------------------------------------------ helpers
+# Runs body in the caller; an error is given the cell, corner and step.
+proc char::step {cell corner what body} {
+    if {[catch {uplevel 1 $body} result options]} {
+        if {[dict get $options -errorcode] eq "CHAR"} {
+            return -options $options $result
+        }
+        fail "$cell [dict get $corner name]: $what: $result"
+    }
+    return $result
+}
+
+# Larger value of each entry over several equal-shaped lists of rows
+proc char::larger {tables} {
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        set rows {}
+        foreach row_a $result row_b $table {
+            if {[llength $row_a] != [llength $row_b]} {
+                error "tables of different shape"
+            }
+            set row {}
+            foreach a $row_a b $row_b {
+                lappend row [expr {max($a, $b)}]
+            }
+            lappend rows $row
+        }
+        if {[llength $result] != [llength $table]} {
+            error "tables of different shape"
+        }
+        set result $rows
+    }
+    return $result
+}
+
+proc char::range_of {values} {
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc char::table {template rows} {
+    set table [dict create template [dict get $template name] values $rows]
+    set number 0
+    foreach index [dict get $template indices] {
+        dict set table index_[incr number] $index
+    }
+    return $table
+}
+
+proc char::ns {value} {
+    return [format %.4g $value]
+}
+
+# Seed of a constraint search from the results of neighbouring points
+proc char::seed {results i j data_slews clock_slews default} {
+    if {$i == 0 && $j == 0} {
+        return $default
+    }
+    if {$i > 0 && $j > 0} {
+        return [expr {[dict get $results [expr {$i - 1}],$j] + [dict get $results $i,[expr {$j - 1}]]
+            - [dict get $results [expr {$i - 1}],[expr {$j - 1}]]}]
+    }
+    if {$i == 0} {
+        set previous [dict get $results 0,[expr {$j - 1}]]
+        if {$j < 2} {
+            return $previous
+        }
+        set before [dict get $results 0,[expr {$j - 2}]]
+        set scale [expr {([lindex $clock_slews $j] - [lindex $clock_slews $j-1])
+            / ([lindex $clock_slews $j-1] - [lindex $clock_slews $j-2])}]
+        return [expr {$previous + ($previous - $before) * $scale}]
+    }
+    set previous [dict get $results [expr {$i - 1}],0]
+    if {$i < 2} {
+        return $previous
+    }
+    set before [dict get $results [expr {$i - 2}],0]
+    set scale [expr {([lindex $data_slews $i] - [lindex $data_slews $i-1])
+        / ([lindex $data_slews $i-1] - [lindex $data_slews $i-2])}]
+    return [expr {$previous + ($previous - $before) * $scale}]
+}
+
+proc char::probe_pair {corner kind data_slew clock_slew settled parameters} {
+    return [bench::constraint_probe ::char::ng $corner $kind $data_slew $clock_slew \
+        $settled $parameters]
+}
+
+# ------------------------------------------------------------------ one cell
+proc char::characterise {cell corner kit netlist} {
+    variable recipes
+    variable ng
+    set recipe [dict get $recipes $cell]
+    set vdd [dict get $corner vdd]
+    set clock [dict get $recipe clock]
+    set data [dict get $recipe data]
+    set output [dict get $recipe output]
+
+    set delay_template [template $kit TIMING_DELAY_7x7ds1 \
+        {input_net_transition total_output_net_capacitance}]
+    set power_template [template $kit POWER_7x7ds1 \
+        {input_transition_time total_output_net_capacitance}]
+    set passive_template [template $kit passive_POWER_7x1ds1 input_transition_time]
+    set constraint_template [template $kit CONSTRAINT_4x4 \
+        {constrained_pin_transition related_pin_transition}]
+    lassign [dict get $delay_template indices] slews loads
+    if {[dict get $power_template indices] ne [dict get $delay_template indices]} {
+        fail "the kit's power and delay templates have different indices"
+    }
+    set passive_slews [lindex [dict get $passive_template indices] 0]
+    lassign [dict get $constraint_template indices] data_slews clock_slews
+    set fastest [lindex $slews 0]
+    set area [lef_area $cell]
+
+    set deck [file join [dict get $ng folder] $cell.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [step $cell $corner "bench" {
+        bench::deck $cell $corner $netlist $recipe
+    }]
+    close $handle
+    step $cell $corner "loading $deck" {
+        session::values [session::send ng [list "source [file normalize $deck]"]] {}
+    }
+
+    # leakage
+    set leakage [step $cell $corner "leakage" {
+        bench::leakage ng $corner $recipe $fastest
+    }]
+    set leak_of [list apply {{leakage clock data output levels} {
+        lassign $levels c d q
+        set when [join [list [expr {$c ? $clock : "!$clock"}] \
+            [expr {$d ? $data : "!$data"}] [expr {$q ? $output : "!$output"}]] &]
+        return [dict get $leakage $when]
+    }} $leakage $clock $data $output]
+
+    # clock to Q, with internal energy
+    set tables [dict create]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set slew [lindex $slews $i]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [lindex $loads $j]
+            set point [step $cell $corner \
+                "$clock to $output at $clock slew [ns $slew] ns, load [ns $load] pF" {
+                bench::clock_edge ng $corner $slew $load \
+                    [{*}$leak_of {0 1 0}] [{*}$leak_of {0 0 1}]
+            }]
+            dict for {key value} $point {
+                dict set tables $key $i,$j $value
+            }
+        }
+    }
+    foreach key {rise_delay rise_slew fall_delay fall_slew rise_energy fall_energy} {
+        set rows {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set row {}
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                lappend row [dict get $tables $key $i,$j]
+            }
+            lappend rows $row
+        }
+        set grid($key) $rows
+    }
+
+    # clock and data pin energy and capacitance
+    set power [dict create]
+    foreach {pin clock_high name} [list clock 0 $clock data 0 $data data 1 $data] {
+        foreach slew $passive_slews {
+            if {$pin eq "clock"} {
+                set leak [dict create \
+                    a_first [{*}$leak_of {0 0 0}] a_second [{*}$leak_of {1 0 0}] \
+                    b_first [{*}$leak_of {0 1 1}] b_second [{*}$leak_of {1 1 1}]]
+            } else {
+                set c $clock_high
+                set leak [dict create \
+                    a_first [{*}$leak_of [list $c 0 0]] a_second [{*}$leak_of [list $c 1 0]] \
+                    b_first [{*}$leak_of [list $c 1 1]] b_second [{*}$leak_of [list $c 0 1]]]
+            }
+            set result [step $cell $corner "$name energy at slew [ns $slew] ns" {
+                bench::toggle ng $corner $pin $slew $fastest $clock_high $leak
+            }]
+            foreach instance {a b} stored {0 1} {
+                set state [list $pin $clock_high $stored]
+                dict for {key value} [dict get $result $instance] {
+                    dict lappend power $state $key $value
+                }
+            }
+        }
+    }
+    proc_power_tables
+
+    # setup and hold
+    set settled [dict create]
+    foreach slew $clock_slews {
+        set point [step $cell $corner "settled $clock to $output at $clock slew [ns $slew] ns" {
+            bench::clock_edge ng $corner $slew $bench::cq_load 0 0 0
+        }]
+        dict set settled $slew [dict create a [dict get $point rise_delay] \
+            b [dict get $point fall_delay]]
+    }
+    set constraints [dict create]
+    foreach kind {setup hold} edges {{rise fall} {fall rise}} default {0.05 0.0} {
+        set found(rise) [dict create]
+        set found(fall) [dict create]
+        for {set i 0} {$i < [llength $data_slews]} {incr i} {
+            set data_slew [lindex $data_slews $i]
+            for {set j 0} {$j < [llength $clock_slews]} {incr j} {
+                set clock_slew [lindex $clock_slews $j]
+                set reach [expr {[bench::ramp $data_slew] + [bench::ramp $clock_slew] + 1.0}]
+                set specs {}
+                foreach edge $edges {
+                    set seed [seed $found($edge) $i $j $data_slews $clock_slews $default]
+                    set halfwidth [expr {$i == 0 && $j == 0 ? 0.1 : 0.01}]
+                    lappend specs [list $seed $halfwidth [expr {-$reach}] $reach]
+                }
+                set probe [list char::probe_pair $corner $kind $data_slew $clock_slew \
+                    [dict get $settled $clock_slew]]
+                if {[catch {search::together $probe $specs} results options]} {
+                    set code [dict get $options -errorcode]
+                    set what "${kind}_rising"
+                    if {[lindex $code 0] eq "SEARCH"} {
+                        append what " [lindex $edges [lindex $code 1]]_constraint"
+                    }
+                    fail "$cell [dict get $corner name]: $what at data slew [ns $data_slew] ns,\
+                        clock slew [ns $clock_slew] ns: $results"
+                }
+                foreach edge $edges result $results {
+                    dict set found($edge) $i,$j $result
+                }
+            }
+        }
+        foreach edge {rise fall} {
+            set rows {}
+            for {set i 0} {$i < [llength $data_slews]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength $clock_slews]} {incr j} {
+                    lappend row [dict get $found($edge) $i,$j]
+                }
+                lappend rows $row
+            }
+            dict set constraints $kind $edge $rows
+        }
+    }
+
+    # Liberty cell
+    set leakage_states {}
+    foreach clock_level {0 1} {
+        foreach data_level {0 1} {
+            foreach stored {0 1} {
+                set when [join [list [bench::state_text $clock $clock_level] \
+                    [bench::state_text $data $data_level] [bench::state_text $output $stored]] &]
+                lappend leakage_states [list $when [dict get $leakage $when]]
+            }
+        }
+    }
+    set max_transition [dict get $kit max_transition]
+    set pins {}
+    lappend pins [input_pin $clock true $max_transition $pin_capacitance($clock) \
+        $pin_power($clock) {}]
+    set timings {}
+    foreach kind {hold setup} {
+        lappend timings [dict create \
+            attributes [list [list related_pin $clock string] \
+                [list timing_type ${kind}_rising bare]] \
+            rise_constraint [table $constraint_template [dict get $constraints $kind rise]] \
+            fall_constraint [table $constraint_template [dict get $constraints $kind fall]]]
+    }
+    lappend pins [input_pin $data false $max_transition $pin_capacitance($data) \
+        $pin_power($data) $timings]
+    set largest_load [tcl::mathfunc::max {*}$loads]
+    set smallest_load [tcl::mathfunc::min {*}$loads]
+    lappend pins [dict create name $output \
+        attributes [list {direction output bare} {function IQ string} \
+            [list min_capacitance $smallest_load number] \
+            [list max_capacitance $largest_load number]] \
+        timing [list [dict create \
+            attributes [list [list related_pin $clock string] {timing_sense non_unate bare} \
+                {timing_type rising_edge bare}] \
+            cell_rise [table $delay_template $grid(rise_delay)] \
+            rise_transition [table $delay_template $grid(rise_slew)] \
+            cell_fall [table $delay_template $grid(fall_delay)] \
+            fall_transition [table $delay_template $grid(fall_slew)]]] \
+        internal_power [list [dict create \
+            attributes [list [list related_pin $clock string]] \
+            rise_power [table $power_template $grid(rise_energy)] \
+            fall_power [table $power_template $grid(fall_energy)]]]]
+
+    return [dict create name $cell area $area leakage $leakage_states \
+        ff [dict create state IQ inverse IQN clocked_on $clock next_state $data] \
+        pins $pins]
+}
+
+# Pin energy groups (one for each state, and one with no condition that
+# holds the larger value of every state) and the capacitance range.
+# Runs in characterise's frame.
+proc char::proc_power_tables {} {
+    uplevel 1 {
+        foreach name [list $clock $data] {
+            set pin_power($name) {}
+            set pin_capacitance($name) {}
+        }
+        set capacitance_rise($clock) {}
+        set capacitance_fall($clock) {}
+        set capacitance_rise($data) {}
+        set capacitance_fall($data) {}
+        set state_tables($clock) {}
+        set state_tables($data) {}
+        dict for {state values} $power {
+            lassign $state pin clock_high stored
+            if {$pin eq "clock"} {
+                set name $clock
+                set when [expr {$stored ? "$data&$output" : "!$data&!$output"}]
+            } else {
+                set name $data
+                set when [join [list [bench::state_text $clock $clock_high] \
+                    [bench::state_text $output $stored]] &]
+            }
+            set rise [list [dict get $values rise_energy]]
+            set fall [list [dict get $values fall_energy]]
+            lappend pin_power($name) [dict create \
+                attributes [list [list when $when string]] \
+                rise_power [table $passive_template $rise] \
+                fall_power [table $passive_template $fall]]
+            lappend state_tables($name) [list $rise $fall]
+            lappend capacitance_rise($name) {*}[dict get $values rise_capacitance]
+            lappend capacitance_fall($name) {*}[dict get $values fall_capacitance]
+        }
+        foreach name [list $clock $data] {
+            set rises {}
+            set falls {}
+            foreach pair $state_tables($name) {
+                lappend rises [lindex $pair 0]
+                lappend falls [lindex $pair 1]
+            }
+            lappend pin_power($name) [dict create attributes {} \
+                rise_power [table $passive_template [char::larger $rises]] \
+                fall_power [table $passive_template [char::larger $falls]]]
+            set pin_capacitance($name) [dict create \
+                rise [char::range_of $capacitance_rise($name)] \
+                fall [char::range_of $capacitance_fall($name)]]
+        }
+    }
+}
+
+proc char::input_pin {name clock max_transition capacitance power timings} {
+    lassign [dict get $capacitance rise] rise_low rise_high
+    lassign [dict get $capacitance fall] fall_low fall_high
+    set attributes {}
+    if {$clock} {
+        lappend attributes {clock true bare}
+    }
+    lappend attributes {direction input bare}
+    if {!$clock} {
+        lappend attributes {nextstate_type data string}
+    }
+    lappend attributes \
+        [list max_transition $max_transition number] \
+        [list capacitance [expr {max($rise_high, $fall_high)}] number] \
+        [list rise_capacitance $rise_high number] \
+        [list rise_capacitance_range [list [liberty::format_number $rise_low range] \
+            [liberty::format_number $rise_high range]] complex] \
+        [list fall_capacitance $fall_high number] \
+        [list fall_capacitance_range [list [liberty::format_number $fall_low range] \
+            [liberty::format_number $fall_high range]] complex]
+    set pin [dict create name $name attributes $attributes internal_power $power]
+    if {[llength $timings]} {
+        dict set pin timing $timings
+    }
+    return $pin
+}
+
+# ------------------------------------------------------------------ session
+proc char::run_session {corner_name cells folder_name} {
+    variable root
+    variable ng
+    set corner [corner $corner_name]
+    set kit [kit_header $corner]
+    set folder [file join $root build char $folder_name]
+    file mkdir $folder
+    file copy -force [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK_ROOT) [pdk_root]
+
+    set ng [session::open_session $folder]
+    set status [catch {
+        session::values [session::send ng [list "set num_threads=1"]] {}
+        foreach cell $cells {
+            set start [clock milliseconds]
+            set netlist [file join $root build extracted $cell.spice]
+            set characterised [characterise $cell $corner $kit $netlist]
+            set library [dict create \
+                name mavote_$corner_name \
+                generator "tclsh scripts/char.tcl --corner $corner_name from build/extracted/$cell.spice" \
+                attributes [dict get $kit attributes] \
+                operating [dict get $kit operating] \
+                templates [dict get $kit templates] \
+                cells [list $characterised]]
+            liberty::write_file [file join $root build lib $corner_name $cell.lib] $library
+            puts [format "char: %s %s %.1f s" $cell $corner_name \
+                [expr {([clock milliseconds] - $start) / 1000.0}]]
+            flush stdout
+            session::send ng [list "remcirc"]
+        }
+    } message options]
+    session::close_session ng
+    if {$status} {
+        return -options $options $message
+    }
+}
+
+# Several sessions: each is a child tclsh with its own run folder.
+proc char::run_children {corner_name groups} {
+    variable script
+    set children {}
+    set number 0
+    foreach group $groups {
+        incr number
+        set channel [open |[list [info nameofexecutable] $::char_script \
+            --corner $corner_name --session $number {*}$group 2>@1] r]
+        fconfigure $channel -blocking 0 -buffering line
+        dict set children $channel open
+        fileevent $channel readable [list char::child_output $channel]
+    }
+    set ::char::children $children
+    set failed 0
+    while {[llength [dict keys [dict filter $::char::children value open]]]} {
+        vwait ::char::children
+    }
+    dict for {channel state} $::char::children {
+        if {$state ne "ok"} {
+            set failed 1
+        }
+    }
+    if {$failed} {
+        fail "$corner_name: a session failed"
+    }
+}
+
+proc char::child_output {channel} {
+    while {[gets $channel line] >= 0} {
+        puts $line
+    }
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set state ok
+        if {[catch {close $channel}]} {
+            set state failed
+        }
+        dict set ::char::children $channel $state
+    }
+}
+
+# ------------------------------------------------------------------ main
+proc char::main {arguments} {
+    variable recipes
+    variable root
+    set corner_name ""
+    set jobs 1
+    set session_number 0
+    set cells {}
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        switch -- $word {
+            --corner  { set corner_name [lindex $arguments [incr i]] }
+            --jobs    { set jobs [lindex $arguments [incr i]] }
+            --session { set session_number [lindex $arguments [incr i]] }
+            default {
+                if {[string match -* $word]} {
+                    fail "unknown option $word"
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {$corner_name eq ""} {
+        fail "usage: tclsh scripts/char.tcl --corner NAME \[--jobs N\] \[CELL ...\]"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "--jobs takes a whole number of at least 1"
+    }
+    corner $corner_name
+    set library [library_cells]
+    if {![llength $cells]} {
+        set cells $library
+    }
+    foreach cell $cells {
+        if {$cell ni $library} {
+            fail "unknown cell '$cell' (library: [join $library {, }])"
+        }
+        if {![dict exists $recipes $cell]} {
+            fail "$cell: no characterisation recipe"
+        }
+        if {![file exists [file join $root build extracted $cell.spice]]} {
+            fail "$cell $corner_name: missing build/extracted/$cell.spice (run signoff extract)"
+        }
+        lef_area $cell
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on the PATH"
+    }
+
+    set start [clock milliseconds]
+    set sessions [expr {min($jobs, [llength $cells])}]
+    if {$session_number} {
+        run_session $corner_name $cells $corner_name-$session_number
+    } elseif {$sessions <= 1} {
+        run_session $corner_name $cells $corner_name
+    } else {
+        set groups [lrepeat $sessions {}]
+        set index 0
+        foreach cell $cells {
+            lset groups [expr {$index % $sessions}] \
+                [concat [lindex $groups [expr {$index % $sessions}]] [list $cell]]
+            incr index
+        }
+        run_children $corner_name $groups
+    }
+    if {!$session_number} {
+        puts [format "char: %s %.1f s" $corner_name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+}
+
+set char_script [file normalize [info script]]
+if {[info exists argv0] && [file normalize $argv0] eq $char_script} {
+    if {[catch {char::main $argv} message options]} {
+        if {[dict get $options -errorcode] ne "CHAR"} {
+            set message "internal error: [dict get $options -errorinfo]"
+        }
+        puts stderr "char: $message"
+        exit 1
+    }
+}
