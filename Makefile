@@ -11,7 +11,8 @@ export PDK      := ihp-sg13g2
 
 .PHONY: all layout char verilog test unit signoff corners clean
 
-all: verilog
+# the characteriser is not finished, so the main job stops at the layout views
+all: layout
 
 layout:
 	@for cell in $(CELLS); do \

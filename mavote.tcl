@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
 # mavote.tcl   command line of the mavote cell library
 # ------------------------------------------------------------------
-# Usage: tclsh mavote.tcl views CELL [--layout]
+# Usage: tclsh mavote.tcl draw CELL
+#        tclsh mavote.tcl views CELL [--layout]
 #        tclsh mavote.tcl check CELL
 #        tclsh mavote.tcl char --corner NAME [--jobs N] [CELL ...]
 
@@ -112,6 +113,32 @@ proc views_layout {cell} {
     }
 }
 
+# The .mag is drawn in build/mag and copied over the committed one only
+# when Magic finishes.
+proc draw_layout {cell} {
+    global root env
+    if {$cell ni [library_cells]} {
+        fail "unknown cell '$cell' (library: [join [library_cells] {, }])"
+    }
+    if {![file exists [file join $root layout $cell.tcl]]} {
+        fail "$cell: missing layout/$cell.tcl"
+    }
+    require_tools magic
+    set out [file join $root build mag]
+    file mkdir $out
+    file delete -force [file join $out $cell.mag]
+
+    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set env(MAVOTE_CELL) $cell
+    set env(MAVOTE_OUT) $out
+    run "magic ($cell)" magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root scripts draw_cell.tcl] < /dev/null
+    if {![file exists [file join $out $cell.mag]]} {
+        fail "$cell: magic wrote no build/mag/$cell.mag"
+    }
+    file copy -force [file join $out $cell.mag] [file join $root mag $cell.mag]
+}
+
 proc characterise {corner jobs cells} {
     global root
     require_corner $corner
@@ -149,6 +176,13 @@ proc command_views {arguments} {
         characterise $corner 1 [list $cell]
     }
     write_verilog $cell
+}
+
+proc command_draw {arguments} {
+    if {[llength $arguments] != 1} {
+        fail "usage: draw CELL"
+    }
+    draw_layout [lindex $arguments 0]
 }
 
 proc command_check {arguments} {
@@ -218,6 +252,7 @@ set env(PDK) ihp-sg13g2
 set arguments [lassign $argv command]
 set status [catch {
 switch -- $command {
+    draw    { command_draw $arguments }
     views   { command_views $arguments }
     check   { command_check $arguments }
     char    { command_char $arguments }
@@ -226,7 +261,7 @@ switch -- $command {
         fail "'$command' is not built yet (see signoff/pending)"
     }
     default {
-        fail "unknown command '$command' (views, check, char, verilog)"
+        fail "unknown command '$command' (draw, views, check, char, verilog)"
     }
 }
 } message options]

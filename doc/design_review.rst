@@ -80,8 +80,9 @@ that will cover it is named and the item stands in ``signoff/pending``.
      - A bridge bench holds CLK high for 50 us and changes D after
        capture.
      - Bench ``bridge`` with rows bridge_cbg_high, bridge_xy and
-       bridge_q_kept at both CI corners, and the fault
-       ``cbg_tied_vss``.
+       bridge_q_kept at both CI corners on the extracted mav_cbff_1, and
+       the fault tests/faults/cbg_tied_vss.patch, which the faults check
+       of the sign-off run catches through spec:bridge_cbg_high.
    * - R8
      - The 16-bit LFSR powers up at zero with no reset and stays locked.
      - medium
@@ -142,15 +143,18 @@ simulation that shows it.
      - Run on the schematic at tt and ss with a 2.507 ns (20 to 80 %)
        ramp in both captured states: Q held. The case is kept as a
        binding row.
-     - Bench ``clkfall`` (row clkfall_q_kept) at both CI corners.
+     - Bench ``clkfall`` (row clkfall_q_kept) at both CI corners, on the
+       extracted mav_cbff_1 in the sign-off run.
    * - S2
      - A setup or hold probe that captured with CQ grown by more than
        10 % still counted as passing, so the search found the capture
        limit.
-     - Fixed in the characteriser: a probe passes only with the right
-       final level and CQ at most 1.1 times the settled CQ.
-     - tcltest case of the setup search that rejects a probe captured
-       with CQ 1.2 times settled.
+     - The rule for the characteriser: a probe passes only with the
+       right final level and CQ at most 1.1 times the settled CQ. The
+       characteriser is not finished.
+     - Not built. The tcltest case of the setup search that rejects a
+       probe captured with CQ 1.2 times settled comes with the
+       characteriser (pending row plan:command:char).
    * - S3
      - TMR setup and hold measured at the voted Q hide a core that missed
        its data.

@@ -1,72 +1,110 @@
 .. ------------------------------------------------------------------
-.. layout.rst   floorplan of the mavote cells
+.. layout.rst   layout of the mavote cells
 .. ------------------------------------------------------------------
 
-=======================
-mavote cell floorplans
-=======================
+===================
+mavote cell layouts
+===================
 
-1 Status
-========
+1 Drawing method
+================
 
-No cell has been drawn yet. This section holds the floorplan chosen for
-mav_cbff_1, so that its drawing script can be written directly from it.
-Nothing below has been through Magic's DRC, the kit's KLayout deck or
-LVS.
+Each cell is placed by hand in layout/CELL.tcl as strips of diffusion on
+columns 0.48 um apart, and ``tclsh mavote.tcl draw CELL`` turns the
+placement into mag/CELL.mag. The drawing script (scripts/draw_cell.tcl,
+with the geometry in scripts/layout/plan.tcl) paints the rails, taps,
+NWell, diffusion, gates and contacts, and routes every net. The
+committed .mag is the script's output, and a test holds the two equal.
+
+Contacts sit on odd columns and gates on even ones. Each column carries
+one vertical Metal1 lane, and each net that reaches two or more columns
+runs on one horizontal track. The tracks lie at y = 0.52 um to 3.04 um,
+0.42 um apart, on Metal2, or on Metal3 with a stacked Via1 and Via2 at
+each column. The track of each net is found by a depth-first search that
+keeps 0.18 um between the Metal1 of two nets in one column and a free
+column between two nets on one track.
 
 2 Vertical plan
 ===============
 
-The values below follow from the template and the kit's rules as Magic's
-DRC tech file states them (NW.c and NW.d 0.31 um, pSD.i and pSD.j 0.30 um,
-Cnt.e 0.14 um, Gat.d 0.07 um).
+The rows and rails take the following y values. The n row starts at
+0.48 um because Magic's rule set keeps an nFET 0.33 um from the
+substrate tap.
 
-=====================  ==================  ====================================
-Item                   y (um)              Reason
-=====================  ==================  ====================================
-VSS rail, ptap         -0.22 to 0.22       template
-n devices              from 0.45 upwards   nFET to ptap 0.30 um, widest 0.74 um
-gap, poly contacts     1.23 to 1.92        n-gate contacts low, p-gate high
-p devices              from 2.06 upwards   NWell at 1.75 plus NW.c, so that
-                                           Magic's pSD grows to 1.76
-VDD rail, ntap         3.56 to 4.00        template
-=====================  ==================  ====================================
+=====================  =================  ==========================================
+Item                   y (um)             Reason
+=====================  =================  ==========================================
+VSS rail, p+ tap       -0.22 to 0.22      template
+n devices              from 0.48 upwards  nFET to tap 0.33 um
+n-gate poly contact    1.34 (centre)      only where an n gate and a different p gate share a column
+p-gate poly contact    1.84 (centre)      every other gate column
+p devices              from 2.06 upwards  NWell at 1.75 plus NW.c
+VDD rail, n+ tap       3.56 to 4.00       template
+NWell                  1.75 to 4.17       template, 0.24 um past each side
+=====================  =================  ==========================================
 
-Every p device is bottom-aligned at 2.06 um. Magic grows pSD 0.30 um
-around a pFET, so the lower pSD edge lands on the template's 1.76 um.
+An n gate under a p gate of another net takes the low poly contact, so
+its device is at most 0.64 um wide. No p device sits on the first or
+last two columns, so that the pSD that Magic grows around the p devices
+stays clear of a neighbour's pSD.
 
-3 Columns and routing
-=====================
+3 mav_cbff_1
+============
 
-Contacts and gates sit on columns 0.48 um apart, so the cell width is a
-whole number of sites and each column can carry a Metal2 riser
-(0.20 um wide, 0.21 um apart). An n-gate takes its poly contact at
-y = 1.31 um and a p-gate at y = 1.84 um, so an n-gate and a p-gate of
-different nets can share a column. Each terminal is lifted by Via1 to a
-Metal2 riser on its column, and each net that spans columns runs on one
-Metal3 track. Two risers on one column must not overlap in y, which
-decides the track of each net. The cell blocks Metal2 and Metal3 over its
-area in the LEF.
+mav_cbff_1 is 43 columns wide, 20.64 um by 3.78 um (78.02 um2, signoff
+run of the drawn cell), against 13.92 um for sg13g2_dfrbp_1. M9 is drawn
+as two 0.50 um fingers. The contact of node A between M16 and M20 is cut
+only over its lowest 0.30 um, so that the D contact above it can reach
+the D track.
 
-The columns below are listed left to right. C is a diffusion contact,
-G a gate, a dash an empty place, and N1, N2 and Z in brackets are shared
-diffusion without a contact.
+The columns are listed below from the left. C is a contact, G a gate,
+and N1 and N2 are shared diffusion without a contact.
 
-=====  =====================================================  ==================================================
-Part   n row                                                  p row
-=====  =====================================================  ==================================================
-sense  C SB, G RB (M5), C X, G D (M7), C Z, G CLK (M9a),      C SB, G RB (M2), C VDD, G SB (M3), C RB,
-       C VSS, G CLK (M9b), C Z, G DB (M8), C Y, G SB (M6),    G CLK (M1), C VDD, G CLK (M0), C SB, -,
-       C RB                                                   C DB, G SB (M15), C CBG
-bridge C X, G CBG (M4), C Y                                   -
-logic  C DB, G D (I0), C VSS, G SB (M13), (N1), G DB (M12),   C DB, G D (I0), C VDD, -, C D, G RB (M11), C CBG,
-       C CBG, G D (M16), C A, G D (M20), (N2), G CLK (M19),   -, -, -, -, -,
-       C QN, G QI (M23), C A, G RB (M21), C VSS, G QN (I1),   C SB, G QI (M22), C QN, G RB (M18), C VDD,
-       C QI                                                   G QN (I1), C QI
-output C VSS, G QN (I2), C Q                                  C VDD, G QN (I2), C Q
-=====  =====================================================  ==================================================
+=======  =========================================  ============================================
+Columns  n row                                      p row
+=======  =========================================  ============================================
+1-13     C RB, G SB (M6), C Y, G DB (M8), C Z,      5-13: C SB, G CLK (M0), C VDD, G CLK (M1),
+         G CLK (M9a), C VSS, G CLK (M9b), C Z,      C RB, G SB (M3), C VDD, G RB (M2), C SB
+         G D (M7), C X, G RB (M5), C SB
+15-17    C X, G CBG (M4), C Y
+19-37    C DB, G D (MI0N), C VSS, G SB (M13), N1,   19-21: C DB, G D (MI0P), C VDD
+         G DB (M12), C CBG, G D (M16), C A,         23-27: C DB, G SB (M15), C CBG, G RB (M11),
+         G D (M20), N2, G CLK (M19), C QN,          C D
+         G QI (M23), C A, G RB (M21), C VSS,        31-37: C SB, G QI (M22), C QN, G RB (M18),
+         G QN (MI1N), C QI                          C VDD, G QN (MI1P), C QI
+39-41    C VSS, G QN (MI2N), C Q                    C VDD, G QN (MI2P), C Q
+=======  =========================================  ============================================
 
-M9 is drawn as two parallel 0.50 um fingers, because the n row holds at
-most 0.74 um under the gap. The plan gives about 40 columns, 19.2 um by
-3.78 um, against 13.92 um for sg13g2_dfrbp_1. The width is a first
-estimate and has not been drawn.
+The nets take the tracks below (plan::build on layout/mav_cbff_1.tcl).
+
+=====  =======  =========
+Net    Layer    y (um)
+=====  =======  =========
+A      Metal2   0.52
+X      Metal2   0.52
+Z      Metal2   0.52
+Y      Metal3   0.52
+DB     Metal2   0.94
+QI     Metal2   0.94
+D      Metal2   1.36
+CBG    Metal2   1.78
+QN     Metal2   1.78
+RB     Metal2   2.20
+SB     Metal2   2.62
+CLK    Metal2   3.04
+=====  =======  =========
+
+The pins D, CLK and Q are labelled on Metal1 over a point of the
+0.48 um by 0.42 um pin grid. The LEF that Magic writes lists the whole
+net of each pin and every other metal as an obstruction, so Metal2 and
+Metal3 over most of the cell are blocked to a router.
+
+4 Deviations from the template
+==============================
+
+Magic has no paint type for a pSD rectangle, so the pSD of a drawn cell
+is what Magic's GDS output grows around the p devices and the p+ tap.
+Its top edge, its side bands and its overhang past the sides differ from
+the kit's, and the template test of mav_cbff_1 is a listed miss for that
+reason. signoff's abutment check, which places the cell next to itself
+and to kit cells in every flip, passes on the same GDS.

@@ -12,7 +12,7 @@ proc scratch_copy {} {
     set copy [makeDirectory scratch]
     file delete -force $copy
     file mkdir $copy
-    foreach item {mavote.tcl signoff spice mag scripts template} {
+    foreach item {mavote.tcl signoff spice mag layout scripts template} {
         if {[file exists $root/$item]} {
             file copy $root/$item $copy/$item
         }
@@ -34,7 +34,7 @@ test unknown-command {an unknown command fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy frobnicate
-} -result {1 {mavote: unknown command 'frobnicate' (views, check, char, verilog)}}
+} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog)}}
 
 test unknown-cell {an unknown cell fails and names it} -setup {
     set copy [scratch_copy]
@@ -103,5 +103,25 @@ test garbled-config {a configuration with no cells list fails} -setup {
 } -body {
     mavote $copy views mav_cbff_1
 } -result {1 {mavote: signoff/mavote.toml has no cells list}}
+
+test draw-usage {draw without a cell fails} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy draw
+} -result {1 {mavote: usage: draw CELL}}
+
+test draw-unknown-cell {draw of a cell outside the library fails} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy draw nokit_inv_1
+} -result {1 {mavote: unknown cell 'nokit_inv_1' (library: mav_cbff_1)}}
+
+test draw-missing-placement {draw without the placement file fails and keeps the .mag} -setup {
+    set copy [scratch_copy]
+    file delete $copy/layout/mav_cbff_1.tcl
+    set before [file size $copy/mag/mav_cbff_1.mag]
+} -body {
+    list {*}[mavote $copy draw mav_cbff_1] [expr {[file size $copy/mag/mav_cbff_1.mag] == $before}]
+} -result {1 {mavote: mav_cbff_1: missing layout/mav_cbff_1.tcl} 1}
 
 cleanupTests
