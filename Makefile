@@ -11,8 +11,7 @@ export PDK      := ihp-sg13g2
 
 .PHONY: all layout char verilog test unit signoff corners clean
 
-# the characteriser is not finished, so the main job stops at the layout views
-all: layout
+all: verilog
 
 layout:
 	@for cell in $(CELLS); do \

@@ -54,14 +54,6 @@ proc require_tools {args} {
     }
 }
 
-proc require_corner {corner} {
-    global ci_corners
-    set known [concat $ci_corners \
-        fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C]
-    if {$corner ni $known} {
-        fail "unknown corner '$corner' (known: [join $known {, }])"
-    }
-}
 
 # Output of each tool goes to the terminal; a non-zero exit stops the command.
 proc run {what args} {
@@ -139,15 +131,9 @@ proc draw_layout {cell} {
     file copy -force [file join $out $cell.mag] [file join $root mag $cell.mag]
 }
 
-proc characterise {corner jobs cells} {
+proc characterise {corner cell} {
     global root
-    require_corner $corner
-    require_tools ngspice
-    foreach cell $cells {
-        require_cell $cell
-    }
-    run "char ($corner)" tclsh [file join $root scripts char.tcl] \
-        --corner $corner --jobs $jobs {*}$cells
+    run "char ($corner)" tclsh [file join $root scripts char.tcl] --corner $corner $cell
 }
 
 proc write_verilog {cell} {
@@ -173,7 +159,7 @@ proc command_views {arguments} {
         return
     }
     foreach corner $ci_corners {
-        characterise $corner 1 [list $cell]
+        characterise $corner $cell
     }
     write_verilog $cell
 }
@@ -205,33 +191,10 @@ proc command_check {arguments} {
     }
 }
 
+# scripts/char.tcl reads and checks its own arguments.
 proc command_char {arguments} {
-    set corner ""
-    set jobs 1
-    set cells {}
-    for {set i 0} {$i < [llength $arguments]} {incr i} {
-        set word [lindex $arguments $i]
-        switch -- $word {
-            --corner { set corner [lindex $arguments [incr i]] }
-            --jobs   { set jobs [lindex $arguments [incr i]] }
-            default {
-                if {[string match -* $word]} {
-                    fail "char: unknown option $word"
-                }
-                lappend cells $word
-            }
-        }
-    }
-    if {$corner eq ""} {
-        fail "usage: char --corner NAME \[--jobs N\] \[CELL ...\]"
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail "char: --jobs takes a whole number of at least 1"
-    }
-    if {$cells eq ""} {
-        set cells [library_cells]
-    }
-    characterise $corner $jobs $cells
+    global root
+    run "char" tclsh [file join $root scripts char.tcl] {*}$arguments
 }
 
 proc command_verilog {arguments} {

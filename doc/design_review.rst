@@ -43,7 +43,9 @@ that will cover it is named and the item stands in ``signoff/pending``.
        one edge; constraint searches are seeded from the neighbouring
        grid point and stop at a 5 ps bracket.
      - The characteriser prints one time line a cell and corner in the CI
-       log.
+       log. In ``make char`` on the project machine, mav_cbff_1 took
+       193 s at typ_1p20V_25C and 232 s at slow_1p08V_125C, the two
+       corners running side by side, against a target of 180 s a corner.
    * - R3
      - ``views`` characterised a cell and ``char`` did it again.
      - high
@@ -71,8 +73,9 @@ that will cover it is named and the item stands in ``signoff/pending``.
      - medium
      - Each probe ends as captured, not captured or error; bracket ends
        are simulated first and a bracket whose ends agree is an error.
-     - tcltest cases of the characteriser: a dead cell must fail, a late
-       data edge is an outcome.
+     - tests/char.test: a dead cell ends in an error, a late data edge is
+       an outcome, a bracket whose ends agree is an error, the search
+       is bounded by its count of widenings and bisections.
    * - R7
      - Nothing shows that the bridge conducts; CBG tied to VSS in both
        views passed every check.
@@ -149,12 +152,12 @@ simulation that shows it.
      - A setup or hold probe that captured with CQ grown by more than
        10 % still counted as passing, so the search found the capture
        limit.
-     - The rule for the characteriser: a probe passes only with the
-       right final level and CQ at most 1.1 times the settled CQ. The
-       characteriser is not finished.
-     - Not built. The tcltest case of the setup search that rejects a
-       probe captured with CQ 1.2 times settled comes with the
-       characteriser (pending row plan:command:char).
+     - Fixed in the characteriser: a probe passes only with the right
+       final level and CQ at most 1.1 times the settled CQ, and final
+       levels alone only decide errors.
+     - tests/char.test: CQ at 1.1 times settled is captured, at 1.11 and
+       1.2 times it is not, and a window of captures at 1.2 times
+       settled moves the setup past it.
    * - S3
      - TMR setup and hold measured at the voted Q hide a core that missed
        its data.

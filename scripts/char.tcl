@@ -382,7 +382,11 @@ proc char::characterise {cell corner kit netlist} {
             foreach instance {a b} stored {0 1} {
                 set state [list $pin $clock_high $stored]
                 dict for {key value} [dict get $result $instance] {
-                    dict lappend power $state $key $value
+                    set so_far {}
+                    if {[dict exists $power $state $key]} {
+                        set so_far [dict get $power $state $key]
+                    }
+                    dict set power $state $key [linsert $so_far end $value]
                 }
             }
         }

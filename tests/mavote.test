@@ -80,14 +80,15 @@ test missing-tool {a tool missing from PATH fails and names it} -setup {
 test unknown-corner {an unknown corner fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
-    lindex [mavote $copy char --corner nokit_1p00V_25C] 0
-} -result 1
+    mavote $copy char --corner nokit_1p00V_25C
+} -match glob -result {1 {char: unknown corner 'nokit_1p00V_25C'*mavote: char failed (exit 1)}}
 
 test bad-jobs {--jobs takes a whole number} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy char --corner typ_1p20V_25C --jobs 0
-} -result {1 {mavote: char: --jobs takes a whole number of at least 1}}
+} -result {1 {char: --jobs takes a whole number of at least 1
+mavote: char failed (exit 1)}}
 
 test check-usage {check without a cell fails} -setup {
     set copy [scratch_copy]

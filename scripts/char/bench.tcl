@@ -10,7 +10,10 @@ namespace eval bench {
     variable start      0.02
     variable settle     0.5
     variable cq_load    0.001
-    variable leak_until 3.0
+    variable leak_until 1000.0
+    variable leak_window 100.0
+    variable leak_step  1.0
+    variable resolve_more 5.0
 }
 
 # ------------------------------------------------------------------ deck
@@ -207,18 +210,25 @@ proc bench::require_level {values node want vdd what} {
 # Leakage of every clock, data and stored state, in pW, keyed by the
 # Liberty `when` text. With CLK = 1 the stored value is captured first
 # and D then moves to its level.
+# Nodes that float while CLK is high settle over hundreds of ns, so each
+# state runs for leak_until ns and the supply and input currents are
+# averaged over the last leak_window ns.
 proc bench::leakage {sessionVar corner recipe fastest} {
     upvar 1 $sessionVar session
     variable start
     variable leak_until
+    variable leak_window
+    variable leak_step
     set vdd [dict get $corner vdd]
     set clock [dict get $recipe clock]
     set data [dict get $recipe data]
     set output [dict get $recipe output]
+    set from [seconds [expr {$leak_until - $leak_window}]]
+    set to [seconds $leak_until]
     set result [dict create]
     foreach clock_level {0 1} {
         foreach data_level {0 1} {
-            set spec [dict create stop $leak_until step 0.02 finals {qa qb} measures {}]
+            set spec [dict create stop $leak_until step $leak_step finals {qa qb} measures {}]
             foreach instance {a b} stored {0 1} {
                 if {$clock_level} {
                     set clk [wave $vdd 0 [list [list $start $fastest]]]
@@ -232,16 +242,20 @@ proc bench::leakage {sessionVar corner recipe fastest} {
                     set d [wave $vdd $data_level {}]
                 }
                 dict set spec $instance [dict create clk $clk d $d load 0.001]
-                dict lappend spec measures [list i$instance \
-                    "avg i(vdd$instance) from=[seconds [expr {$leak_until - 1.0}]] to=[seconds $leak_until]"]
+                foreach source {vdd vclk vd} {
+                    dict lappend spec measures [list $source$instance \
+                        "avg i($source$instance) from=$from to=$to"]
+                }
             }
-            dict set spec step [step_for $fastest]
             set values [run session $spec]
             foreach instance {a b} stored {0 1} {
                 set when [join [list [state_text $clock $clock_level] \
                     [state_text $data $data_level] [state_text $output $stored]] &]
                 require_level $values q$instance $stored $vdd "leakage $when"
-                dict set result $when [expr {-[dict get $values i$instance] * $vdd * 1e12}]
+                set power [expr {-([dict get $values vdd$instance] * $vdd
+                    + [dict get $values vclk$instance] * $clock_level * $vdd
+                    + [dict get $values vd$instance] * $data_level * $vdd) * 1e12}]
+                dict set result $when $power
             }
         }
     }
@@ -382,6 +396,7 @@ proc bench::constraint_probe {sessionVar corner kind data_slew clock_slew settle
     upvar 1 $sessionVar session
     variable start
     variable cq_load
+    variable resolve_more
     set vdd [dict get $corner vdd]
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
@@ -416,6 +431,19 @@ proc bench::constraint_probe {sessionVar corner kind data_slew clock_slew settle
     }
     dict set spec stop $stop
     set values [run session $spec]
+
+    # Near the capture limit the sense stage can take nanoseconds to
+    # resolve. A Q still between the rails gets one longer run before
+    # it counts as an error.
+    foreach instance {a b} {
+        set share [expr {[dict get $values fq$instance] / $vdd}]
+        if {$share > 0.1 && $share < 0.9} {
+            dict set spec stop [expr {$stop + $resolve_more}]
+            set values [run session $spec]
+            break
+        }
+    }
+
     set outcomes {}
     foreach instance {a b} want {1 0} parameter $parameters {
         if {$parameter eq ""} {

@@ -26,7 +26,8 @@ proc search::outcome {vdd final want cq settled} {
     if {![string is double -strict $cq]} {
         error "Q reached its new level but crossed 50% at no time"
     }
-    if {$cq > $cq_growth * $settled} {
+    # a relative 1e-9 keeps a CQ of exactly 1.1 times settled from failing on rounding
+    if {$cq > $cq_growth * $settled * (1 + 1e-9)} {
         return not_captured
     }
     return captured

@@ -118,7 +118,7 @@ proc session::values {output names {may_fail {}}} {
             dict set values $key failed
             continue
         }
-        set pattern "(?n)^\\s*[string map {( \\( ) \\) [ \\[ ] \\]} $key]\\s*=\\s*(\\S+)"
+        set pattern "(?n)^\[ \t\]*[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $key]\[ \t\]*=\[ \t\]*(\\S+)"
         if {![regexp -nocase -- $pattern $output -> text]} {
             error "ngspice printed no value for $name"
         }

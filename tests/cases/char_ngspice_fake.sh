@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# char_ngspice_fake.sh   stand-in for an ngspice -p session
+# ------------------------------------------------------------------
+# sh char_ngspice_fake.sh NAME=VALUE ...
+# meas and print answer with the given value. A value of failed prints
+# ngspice's failed-measure lines, garbled prints a broken number, and a
+# name not given prints nothing. tran=end stops the program at the
+# first tran and tran=abort prints a timestep failure.
+
+set -f
+given="$*"
+
+lookup() {
+    for pair in $given; do
+        case $pair in
+            "$1="*) echo "${pair#*=}"; return ;;
+        esac
+    done
+}
+
+answer() {
+    value=$(lookup "$1")
+    case $value in
+        "")      ;;
+        failed)  echo "Error: measure  $1  when(WHEN) : out of interval"
+                 echo " $2 failed!" ;;
+        garbled) echo "$1                  =  2.49859x7e-09" ;;
+        *)       echo "$1                  =  $value" ;;
+    esac
+}
+
+while IFS= read -r line; do
+    set -- $line
+    case $1 in
+        quit) exit 0 ;;
+        echo) echo "$2" ;;
+        tran)
+            case $(lookup tran) in
+                end)   echo "Initial Transient Solution"; exit 0 ;;
+                abort) echo "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
+                       echo "tran simulation(s) aborted" ;;
+            esac ;;
+        meas)  answer "$3" "$line" ;;
+        print) answer "$2" "$line" ;;
+    esac
+done
