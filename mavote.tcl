@@ -15,21 +15,12 @@ proc fail {message} {
 }
 
 # ------------------------------------------------------------------ library
+source [file join $root scripts library.tcl]
+
 proc library_cells {} {
     global root config
-    set path [file join $root $config]
-    if {![file readable $path]} {
-        fail "cannot read $config"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp {\n\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
-        fail "$config has no cells list"
-    }
-    set cells {}
-    foreach {- name} [regexp -all -inline {"([A-Za-z0-9_]+)"} $body] {
-        lappend cells $name
+    if {[catch {library::cells $root $config} cells]} {
+        fail $cells
     }
     return $cells
 }

@@ -4,6 +4,7 @@
 # Usage: tclsh scripts/char.tcl --corner NAME [--jobs N] [CELL ...]
 
 set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder library.tcl]
 source [file join $script_folder liberty.tcl]
 source [file join $script_folder char session.tcl]
 source [file join $script_folder char search.tcl]
@@ -13,13 +14,16 @@ namespace eval char {
     variable root [file dirname $script_folder]
     variable config signoff/mavote.toml
 
-    # Storage nets of each cell's stored state, as shares of VDD
+    # Nets of each stored state as shares of VDD: the latch (stored), the
+    # sense nodes with CLK high (sensed) and with CLK low (precharged)
     variable recipes {
         mav_cbff_1 {
             clock  CLK
             data   D
             output Q
             stored {0 {QN 1 QI 0} 1 {QN 0 QI 1}}
+            sensed {0 {SB 1 RB 0} 1 {SB 0 RB 1}}
+            precharged {SB 1 RB 1}
         }
     }
 
@@ -167,19 +171,8 @@ proc char::template {kit name variables} {
 proc char::library_cells {} {
     variable root
     variable config
-    set path [file join $root $config]
-    if {![file readable $path]} {
-        fail "cannot read $config"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp {\n\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
-        fail "$config has no cells list"
-    }
-    set cells {}
-    foreach {- name} [regexp -all -inline {"([A-Za-z0-9_]+)"} $body] {
-        lappend cells $name
+    if {[catch {library::cells $root $config} cells]} {
+        fail $cells
     }
     return $cells
 }
@@ -313,6 +306,11 @@ proc char::characterise {cell corner kit netlist} {
     set fastest [lindex $slews 0]
     set area [lef_area $cell]
 
+    # leakage first, from decks of its own, before the bench is loaded
+    set leakage [step $cell $corner "leakage" {
+        bench::leakage ng $cell $corner $netlist $recipe
+    }]
+
     set deck [file join [dict get $ng folder] $cell.sp]
     set handle [open $deck w]
     puts -nonewline $handle [step $cell $corner "bench" {
@@ -323,10 +321,6 @@ proc char::characterise {cell corner kit netlist} {
         session::values [session::send ng [list "source [file normalize $deck]"]] {}
     }
 
-    # leakage
-    set leakage [step $cell $corner "leakage" {
-        bench::leakage ng $corner $recipe $fastest
-    }]
     set leak_of [list apply {{leakage clock data output levels} {
         lassign $levels c d q
         set when [join [list [expr {$c ? $clock : "!$clock"}] \

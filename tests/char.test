@@ -620,7 +620,7 @@ proc fake::leakage_value {clock data output} {
     return [expr {100 + 40 * $clock + 20 * $data + 10 * $output}]
 }
 
-proc fake::leakage {sessionVar corner recipe fastest} {
+proc fake::leakage {sessionVar cell corner netlist recipe} {
     set result [dict create]
     foreach clock {0 1} {
         foreach data {0 1} {

@@ -10,9 +10,6 @@ namespace eval bench {
     variable start      0.02
     variable settle     0.5
     variable cq_load    0.001
-    variable leak_until 1000.0
-    variable leak_window 100.0
-    variable leak_step  1.0
     variable resolve_more 5.0
 }
 
@@ -210,52 +207,85 @@ proc bench::require_level {values node want vdd what} {
 # Leakage of every clock, data and stored state, in pW, keyed by the
 # Liberty `when` text. With CLK = 1 the stored value is captured first
 # and D then moves to its level.
-# Nodes that float while CLK is high settle over hundreds of ns, so each
-# state runs for leak_until ns and the supply and input currents are
-# averaged over the last leak_window ns.
-proc bench::leakage {sessionVar corner recipe fastest} {
+# Leakage is the DC operating point of each state. Nodes that float while
+# CLK is high settle over tens of microseconds, which a transient cannot
+# afford, so each state gets its own one-instance deck whose storage
+# nets are seeded by .nodeset, and the levels found are checked.
+proc bench::leakage {sessionVar cell corner netlist recipe} {
     upvar 1 $sessionVar session
-    variable start
-    variable leak_until
-    variable leak_window
-    variable leak_step
+    lassign [ports $netlist $cell] ports
     set vdd [dict get $corner vdd]
     set clock [dict get $recipe clock]
     set data [dict get $recipe data]
     set output [dict get $recipe output]
-    set from [seconds [expr {$leak_until - $leak_window}]]
-    set to [seconds $leak_until]
+    set folder [dict get $session folder]
     set result [dict create]
     foreach clock_level {0 1} {
         foreach data_level {0 1} {
-            set spec [dict create stop $leak_until step $leak_step finals {qa qb} measures {}]
-            foreach instance {a b} stored {0 1} {
-                if {$clock_level} {
-                    set clk [wave $vdd 0 [list [list $start $fastest]]]
-                    set edges {}
-                    if {$data_level != $stored} {
-                        set edges [list [list 0.5 $fastest]]
-                    }
-                    set d [wave $vdd $stored $edges]
-                } else {
-                    set clk [wave $vdd 0 {}]
-                    set d [wave $vdd $data_level {}]
-                }
-                dict set spec $instance [dict create clk $clk d $d load 0.001]
-                foreach source {vdd vclk vd} {
-                    dict lappend spec measures [list $source$instance \
-                        "avg i($source$instance) from=$from to=$to"]
-                }
-            }
-            set values [run session $spec]
-            foreach instance {a b} stored {0 1} {
+            foreach stored {0 1} {
                 set when [join [list [state_text $clock $clock_level] \
                     [state_text $data $data_level] [state_text $output $stored]] &]
-                require_level $values q$instance $stored $vdd "leakage $when"
-                set power [expr {-([dict get $values vdd$instance] * $vdd
-                    + [dict get $values vclk$instance] * $clock_level * $vdd
-                    + [dict get $values vd$instance] * $data_level * $vdd) * 1e12}]
-                dict set result $when $power
+                set seeds [dict get $recipe stored $stored]
+                if {$clock_level} {
+                    set seeds [concat $seeds [dict get $recipe sensed $stored]]
+                } else {
+                    set seeds [concat $seeds [dict get $recipe precharged]]
+                }
+
+                set lines [list "* $cell leakage, $when, [dict get $corner name]"]
+                lappend lines {*}[dict get $corner header]
+                lappend lines ".include [file normalize $netlist]"
+                lappend lines "vdd vdd 0 $vdd" \
+                    "vclk clk 0 [expr {$clock_level * $vdd}]" \
+                    "vd d 0 [expr {$data_level * $vdd}]"
+                set connections {}
+                foreach port $ports {
+                    switch -- [string toupper $port] {
+                        VDD     { lappend connections vdd }
+                        VSS     { lappend connections 0 }
+                        default {
+                            set role [lsearch -exact [list $clock $data $output] [string toupper $port]]
+                            lappend connections [lindex {clk d q} $role]
+                        }
+                    }
+                }
+                lappend lines "x1 [join $connections] $cell"
+                set items [list "v(q)=[expr {$stored * $vdd}]"]
+                foreach {net share} $seeds {
+                    lappend items "v(x1.[string tolower $net])=[expr {$share * $vdd}]"
+                }
+                lappend lines ".nodeset [join $items]" ".end"
+                set deck [file join $folder leakage.sp]
+                set handle [open $deck w]
+                puts $handle [join $lines \n]
+                close $handle
+
+                set checked [list q $stored]
+                foreach {net share} $seeds {
+                    lappend checked x1.[string tolower $net] $share
+                }
+                set commands [list "source [file normalize $deck]" "op" \
+                    "let leak_pw = -1e12 * (v(vdd) * i(vdd) + v(clk) * i(vclk) + v(d) * i(vd))" \
+                    "print leak_pw"]
+                set names {leak_pw}
+                set index 0
+                foreach {node share} $checked {
+                    lappend commands "let level$index = v($node) / $vdd" "print level$index"
+                    lappend names level$index
+                    incr index
+                }
+                lappend commands "remcirc"
+                set values [session::values [session::send session $commands] $names]
+                set index 0
+                foreach {node share} $checked {
+                    set level [dict get $values level$index]
+                    if {abs($level - $share) > 0.1} {
+                        error [format "leakage %s: the operating point left %s at %.3f of the supply, not %s" \
+                            $when $node $level $share]
+                    }
+                    incr index
+                }
+                dict set result $when [dict get $values leak_pw]
             }
         }
     }
