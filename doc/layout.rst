@@ -9,9 +9,9 @@ mavote cell layouts
 1 Drawing method
 ================
 
-Each cell is placed by hand in layout/CELL.tcl as strips of diffusion on
-columns 0.48 um apart, and ``tclsh mavote.tcl draw CELL`` turns the
-placement into mag/CELL.mag. The drawing script (scripts/draw_cell.tcl,
+The transistor placement of each cell is written in layout/CELL.tcl as
+strips of diffusion on columns 0.48 um apart, and
+``tclsh mavote.tcl draw CELL`` turns the placement into mag/CELL.mag. The drawing script (scripts/draw_cell.tcl,
 with the geometry in scripts/layout/plan.tcl) paints the rails, taps,
 NWell, diffusion, gates and contacts, and routes every net. The
 committed .mag is the script's output, and a test holds the two equal.

@@ -322,23 +322,26 @@ proc plan::assign_tracks {pieces} {
         expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}
     }}} $routed]
 
-    set assignment [dict create]
+    if {![llength $routed]} {
+        return {}
+    }
     set count 0
-    if {![place_net $pieces $routed 0 $assignment count]} {
+    set assignment [place_net $pieces $routed [dict create] count]
+    if {$assignment eq ""} {
         fail "no track assignment for [join [lmap r $routed {lindex $r 0}] { }] on [llength $tracks] tracks"
     }
-    return $::plan::solution
+    return $assignment
 }
 
 # Depth-first search that always extends the net with the fewest
-# routes left, and backs out as soon as any net has none.
-proc plan::place_net {pieces routed index assignment countName} {
+# routes left, and backs out as soon as any net has none. Returns the
+# whole assignment, or nothing.
+proc plan::place_net {pieces routed assignment countName} {
     upvar $countName count
     variable tracks
     variable layers
     if {[dict size $assignment] == [llength $routed]} {
-        set ::plan::solution $assignment
-        return 1
+        return $assignment
     }
     if {[incr count] > 20000} {
         fail "track search gave up after 20000 steps"
@@ -346,19 +349,19 @@ proc plan::place_net {pieces routed index assignment countName} {
     set best ""
     set best_routes {}
     foreach entry $routed {
-        lassign $entry net first last
+        set net [lindex $entry 0]
         if {[dict exists $assignment $net]} continue
         set routes {}
         foreach layer $layers {
             foreach track $tracks {
                 set route [list $layer $track]
-                if {[fits $pieces $routed $assignment $net $first $last $route]} {
+                if {[fits $pieces $routed $assignment $net $route]} {
                     lappend routes $route
                 }
             }
         }
         if {$routes eq ""} {
-            return 0
+            return {}
         }
         if {$best eq "" || [llength $routes] < [llength $best_routes]} {
             set best $net
@@ -366,11 +369,12 @@ proc plan::place_net {pieces routed index assignment countName} {
         }
     }
     foreach route $best_routes {
-        if {[place_net $pieces $routed 0 [dict replace $assignment $best $route] count]} {
-            return 1
+        set found [place_net $pieces $routed [dict replace $assignment $best $route] count]
+        if {$found ne ""} {
+            return $found
         }
     }
-    return 0
+    return {}
 }
 
 # A route is {layer y}. A Metal3 route leaves a Metal2 pad, about three
@@ -387,7 +391,7 @@ proc plan::occupancy {entry route} {
     return $items
 }
 
-proc plan::fits {pieces routed assignment net first last route} {
+proc plan::fits {pieces routed assignment net route} {
     set entry [lsearch -inline -index 0 $routed $net]
     set mine [occupancy $entry $route]
     foreach other_entry $routed {
