@@ -513,6 +513,20 @@ test probe-1.3 {a setup probe with CQ 1.2 times settled is not captured} -body {
     fake_probe {a 0.1 b 0.1} {0.0 ""} ta=1.555e-10 fqa=1.2 tb=failed fqb=0
 } -result {not_captured {}}
 
+test probe-1.5 {a Q still mid-rail gets one longer run, which decides the outcome} -body {
+    fake_probe {a 0.1 b 0.1} {"" 0.0} ta=failed fqa=1.2 tb=failed/2.0e-10 fqb=0.6/0
+} -result {{} not_captured}
+
+test probe-1.6 {the longer run ends later by the resolve time} -body {
+    set ng [fake_session probe_stop ta=failed fqa=1.2 tb=failed/2.0e-10 fqb=0.6/0]
+    bench::constraint_probe ng $::corner setup 0.0186 0.0186 {a 0.1 b 0.1} {"" 0.0}
+    session::close_session ng
+    set log [read [set handle [open [file join $::work probe_stop session.log]]]]
+    close $handle
+    set stops [lmap {- stop} [regexp -all -inline -line {^> tran \S+ (\S+)} $log] {expr {$stop * 1e9}}]
+    list [llength $stops] [format %.3f [expr {[lindex $stops 1] - [lindex $stops 0]}]]
+} -result [list 2 [format %.3f $bench::resolve_more]]
+
 test probe-1.4 {a probe with Q mid-rail is an error of its own search} -body {
     fake_probe {a 0.1 b 0.1} {"" 0.0} ta=failed fqa=1.2 tb=failed fqb=0.6
 } -result {error {SEARCH 1} {setup at 0.0000 ns: Q left at 0.600 V, between 10% and 90% of the supply}}

@@ -5,15 +5,24 @@
 # meas and print answer with the given value. A value of failed prints
 # ngspice's failed-measure lines, garbled prints a broken number, and a
 # name not given prints nothing. tran=end stops the program at the
-# first tran and tran=abort prints a timestep failure.
+# first tran and tran=abort prints a timestep failure. A value of the
+# form FIRST/SECOND gives FIRST after the first tran and SECOND after
+# every later one.
 
 set -f
 given="$*"
+runs=0
 
 lookup() {
     for pair in $given; do
         case $pair in
-            "$1="*) echo "${pair#*=}"; return ;;
+            "$1="*)
+                value=${pair#*=}
+                case $value in
+                    */*) if [ $runs -le 1 ]; then echo "${value%%/*}"; else echo "${value#*/}"; fi ;;
+                    *)   echo "$value" ;;
+                esac
+                return ;;
         esac
     done
 }
@@ -35,6 +44,7 @@ while IFS= read -r line; do
         quit) exit 0 ;;
         echo) echo "$2" ;;
         tran)
+            runs=$((runs + 1))
             case $(lookup tran) in
                 end)   echo "Initial Transient Solution"; exit 0 ;;
                 abort) echo "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
