@@ -1,26 +1,67 @@
 # ------------------------------------------------------------------
 # liberty.tcl   Liberty reader and writer for mavote
 # ------------------------------------------------------------------
-# A parsed statement is a list {kind name args body}. kind is attr
+# A parsed statement is a list {kind name args body line}. kind is attr
 # (args holds the value), complex (args holds the list of arguments)
-# or group (args as complex, body holds the statements inside).
-# Quoted strings are stored without their quotes.
+# or group (args as complex, body holds the statements inside). line
+# is where the statement begins. Quoted strings are stored without
+# their quotes.
 
 namespace eval liberty {
-    variable token_pattern {"[^"]*"|[A-Za-z0-9_.+\-!&|*^'$\[\]<>=~@/]+|[(){}:;,]}
+    variable token_pattern [join {
+        {/\*(?:[^*]|\*+[^*/])*\*+/}
+        {"[^"]*"}
+        {\\\n}
+        {[(){}:;,]}
+        {(?:[A-Za-z0-9_.+\-!&|*^'$\[\]<>=~@]|/(?!\*))+}
+        {\S}
+    } |]
+    variable punctuation {( ) \{ \} : ; ,}
 }
 
 # ------------------------------------------------------------------ reader
+# Tokens as {text line}. Strings keep their quotes, so a quoted "(" is
+# never taken for punctuation.
 proc liberty::tokens {text} {
     variable token_pattern
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    set rest [regsub -all $token_pattern $text ""]
-    if {[string trim $rest] ne ""} {
-        set bad [string index [string trim $rest] 0]
-        error "liberty: unreadable character '$bad'"
+    set tokens {}
+    set line 1
+    set last 0
+    foreach span [regexp -all -inline -indices $token_pattern $text] {
+        lassign $span first end
+        incr line [regexp -all \n [string range $text $last $first-1]]
+        set last $first
+        set token [string range $text $first $end]
+        switch -glob -- $token {
+            {/\**} - {\\?*} {
+                continue
+            }
+            {"} {
+                error "line $line: string is not closed"
+            }
+            {\\} {
+                error "line $line: backslash is not at a line end"
+            }
+            {"*} {
+                set token [string map {\\\n " "} $token]
+                if {[string first \n $token] >= 0} {
+                    error "line $line: string is not closed on its line"
+                }
+            }
+            / {
+                if {[string index $text $end+1] eq "*"} {
+                    error "line $line: comment is not closed"
+                }
+            }
+            ? {
+                if {![regexp {[(){}:;,A-Za-z0-9_.+\-!&|*^'$\[\]<>=~@]} $token]} {
+                    error "line $line: unreadable character '$token'"
+                }
+            }
+        }
+        lappend tokens [list $token $line]
     }
-    return [regexp -all -inline $token_pattern $text]
+    return $tokens
 }
 
 proc liberty::unquote {token} {
@@ -30,100 +71,128 @@ proc liberty::unquote {token} {
     return $token
 }
 
-proc liberty::parse {text} {
-    set tokens [tokens $text]
-    set position 0
-    set statements [parse_body $tokens position 0]
-    if {$position != [llength $tokens]} {
-        error "liberty: text after the last group"
+# Statements of the text. Errors name the source, when given, and the
+# line.
+proc liberty::parse {text {source ""}} {
+    if {[catch {parse_tokens [tokens $text]} statements]} {
+        error "liberty: [expr {$source eq "" ? "" : "$source: "}]$statements"
     }
     return $statements
 }
 
-proc liberty::parse_body {tokens positionVar nested} {
+proc liberty::parse_tokens {tokens} {
+    set position 0
+    set statements [parse_body $tokens position]
+    if {$position < [llength $tokens]} {
+        error "line [lindex $tokens $position 1]: '\}' without a group"
+    }
+    if {![llength $statements]} {
+        error "holds no statements"
+    }
+    return $statements
+}
+
+proc liberty::parse_body {tokens positionVar} {
     upvar 1 $positionVar position
+    variable punctuation
     set statements {}
     while {$position < [llength $tokens]} {
-        set name [lindex $tokens $position]
+        lassign [lindex $tokens $position] name line
         if {$name eq "\}"} {
-            if {!$nested} {
-                error "liberty: unmatched '\}'"
-            }
             return $statements
         }
-        if {[string first $name "(){}:;,"] >= 0 || [string index $name 0] eq "\""} {
-            error "liberty: expected a name, found '$name'"
+        if {$name in $punctuation || [string index $name 0] eq "\""} {
+            error "line $line: expected a name, found '$name'"
         }
-        set next [lindex $tokens [incr position]]
+        set next [lindex $tokens [incr position] 0]
         switch -- $next {
             : {
-                set value [lindex $tokens [incr position]]
-                if {$value eq "" || [string first $value "(){}:;,"] >= 0} {
-                    error "liberty: attribute $name has no value"
+                set value [lindex $tokens [incr position] 0]
+                if {$value eq "" || $value in $punctuation} {
+                    error "line $line: attribute $name has no value"
                 }
-                if {[lindex $tokens [incr position]] ne ";"} {
-                    error "liberty: attribute $name does not end in ';'"
+                if {[lindex $tokens [incr position] 0] ne ";"} {
+                    error "line $line: attribute $name does not end in ';'"
                 }
                 incr position
-                lappend statements [list attr $name [unquote $value] {}]
+                lappend statements [list attr $name [unquote $value] {} $line]
             }
             ( {
-                set arguments {}
-                set expect value
-                while 1 {
-                    set token [lindex $tokens [incr position]]
-                    if {$token eq ""} {
-                        error "liberty: $name (...) is not closed"
-                    }
-                    if {$token eq ")"} break
-                    if {$token eq ","} {
-                        if {$expect ne "comma"} {
-                            error "liberty: empty argument in $name (...)"
-                        }
-                        set expect value
-                        continue
-                    }
-                    if {$expect ne "value" || [string first $token "(){}:;"] >= 0} {
-                        error "liberty: garbled arguments of $name (...)"
-                    }
-                    lappend arguments [unquote $token]
-                    set expect comma
-                }
-                set token [lindex $tokens [incr position]]
+                set arguments [parse_arguments $tokens position $name $line]
+                set token [lindex $tokens $position 0]
                 if {$token eq ";"} {
                     incr position
-                    lappend statements [list complex $name $arguments {}]
+                    lappend statements [list complex $name $arguments {} $line]
                 } elseif {$token eq "\{"} {
                     incr position
-                    set body [parse_body $tokens position 1]
-                    if {[lindex $tokens $position] ne "\}"} {
-                        error "liberty: group $name ($arguments) is not closed"
+                    set body [parse_body $tokens position]
+                    if {[lindex $tokens $position 0] ne "\}"} {
+                        error "line $line: group $name ([join $arguments ,]) is not closed"
                     }
                     incr position
-                    lappend statements [list group $name $arguments $body]
+                    lappend statements [list group $name $arguments $body $line]
                 } else {
-                    error "liberty: $name (...) is followed by '$token'"
+                    error "line $line: $name (...) is not followed by ';' or '\{'"
                 }
             }
+            "" {
+                error "line $line: file ends after '$name'"
+            }
             default {
-                error "liberty: '$name' is followed by '$next'"
+                error "line $line: '$name' is followed by '$next'"
             }
         }
     }
     return $statements
+}
+
+# Arguments of name ( ... ), leaving position after the ')'
+proc liberty::parse_arguments {tokens positionVar name line} {
+    upvar 1 $positionVar position
+    variable punctuation
+    set arguments {}
+    set expect value
+    while 1 {
+        set token [lindex $tokens [incr position] 0]
+        switch -- $token {
+            "" {
+                error "line $line: $name (...) is not closed"
+            }
+            ) {
+                if {$expect eq "value" && [llength $arguments]} {
+                    error "line $line: $name (...) ends in ','"
+                }
+                incr position
+                return $arguments
+            }
+            , {
+                if {$expect ne "comma"} {
+                    error "line $line: empty argument in $name (...)"
+                }
+                set expect value
+            }
+            default {
+                if {$token in $punctuation} {
+                    error "line $line: '$token' inside $name (...)"
+                }
+                if {$expect ne "value"} {
+                    error "line $line: arguments of $name (...) lack a ','"
+                }
+                lappend arguments [unquote $token]
+                set expect comma
+            }
+        }
+    }
 }
 
 proc liberty::read_file {path} {
-    if {![file readable $path]} {
-        error "liberty: cannot read $path"
+    if {![file isfile $path] || ![file readable $path]} {
+        error "liberty: $path: cannot read the file"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[catch {parse $text} statements]} {
-        error "$path: $statements"
-    }
-    return $statements
+    return [parse $text $path]
 }
 
 # ------------------------------------------------------------------ queries
@@ -139,10 +208,14 @@ proc liberty::groups {statements kind {argument *}} {
     return $found
 }
 
-proc liberty::group {statements kind {argument *}} {
+# The one group of a kind. what, when given, names the holder in the
+# error.
+proc liberty::group {statements kind {argument *} {what ""}} {
     set found [groups $statements $kind $argument]
     if {[llength $found] != 1} {
-        error "liberty: expected one $kind ($argument), found [llength $found]"
+        set name [expr {$argument eq "*" ? $kind : "$kind ($argument)"}]
+        set count [expr {[llength $found] ? "[llength $found] $name groups" : "no $name"}]
+        error "liberty: [expr {$what eq "" ? "" : "$what has "}]$count"
     }
     return [lindex $found 0]
 }
@@ -151,18 +224,40 @@ proc liberty::body {statement} {
     return [lindex $statement 3]
 }
 
-# Value of a simple attribute, or of a complex one's argument list.
-proc liberty::attribute {statements name {default "\0"}} {
+# Values of every simple or complex attribute of the name, the value of
+# a complex one being its argument list
+proc liberty::attributes {statements name} {
+    set found {}
     foreach statement $statements {
         lassign $statement type key arguments
         if {$key eq $name && $type in {attr complex}} {
-            return $arguments
+            lappend found $arguments
         }
+    }
+    return $found
+}
+
+proc liberty::attribute {statements name {default "\0"}} {
+    set found [attributes $statements $name]
+    if {[llength $found]} {
+        return [lindex $found 0]
     }
     if {$default ne "\0"} {
         return $default
     }
     error "liberty: no attribute $name"
+}
+
+# Value of an attribute that must be given exactly once
+proc liberty::single_attribute {statements name what} {
+    set found [attributes $statements $name]
+    if {![llength $found]} {
+        error "liberty: $what has no $name"
+    }
+    if {[llength $found] > 1} {
+        error "liberty: $what has [llength $found] $name attributes"
+    }
+    return [lindex $found 0]
 }
 
 proc liberty::number {text what} {
@@ -182,22 +277,43 @@ proc liberty::vector {text what} {
 }
 
 # A table group as a dict: template, index_1, index_2 and values, the
-# last a list of rows of numbers.
-proc liberty::table {statement} {
+# last a list of rows of numbers. With the library body given, an index
+# the table lacks is taken from its template.
+proc liberty::table {statement {library {}} {what ""}} {
     lassign $statement type name arguments body
-    set what "$name ([lindex $arguments 0])"
-    set table [dict create template [lindex $arguments 0]]
+    set template [lindex $arguments 0]
+    if {$what eq ""} {
+        set what "$name ($template)"
+    }
+    set table [dict create template $template]
+    set kind [expr {[string match *power $name] ? "power_lut_template" : "lu_table_template"}]
+    set pattern [string map {\\ \\\\ * \\* ? \\? [ \\[ ] \\]} $template]
     foreach key {index_1 index_2} {
-        set index [attribute $body $key {}]
-        if {[llength $index] > 1} {
-            error "liberty: $what: $key has [llength $index] strings"
+        set holder $body
+        set where $what
+        if {![llength [attributes $body $key]] && [llength $library]} {
+            set found [groups $library $kind $pattern]
+            if {[llength $found] > 1} {
+                error "liberty: $what: template $template is defined [llength $found] times"
+            }
+            set holder [body [lindex $found 0]]
+            set where "$what template $template"
         }
-        if {[llength $index]} {
-            dict set table $key [vector [lindex $index 0] "$what $key"]
+        if {![llength [attributes $holder $key]]} {
+            continue
         }
+        set strings [single_attribute $holder $key $where]
+        if {[llength $strings] != 1} {
+            error "liberty: $where: $key has [llength $strings] strings, not 1"
+        }
+        set index [vector [lindex $strings 0] "$where $key"]
+        if {[lindex $index 0] != [tcl::mathfunc::min {*}$index]} {
+            error "liberty: $where: $key does not start at its smallest value"
+        }
+        dict set table $key $index
     }
     set rows {}
-    foreach row [attribute $body values] {
+    foreach row [single_attribute $body values $what] {
         lappend rows [vector $row "$what values"]
     }
     dict set table values $rows
@@ -209,6 +325,9 @@ proc liberty::check_table {table what} {
     set rows [dict get $table values]
     if {![llength $rows]} {
         error "liberty: $what has no values"
+    }
+    if {[dict exists $table index_2] && ![dict exists $table index_1]} {
+        error "liberty: $what has index_2 but no index_1"
     }
     set columns [llength [lindex $rows 0]]
     if {[dict exists $table index_2]} {

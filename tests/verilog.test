@@ -29,14 +29,17 @@ proc variant {text from to} {
 }
 
 # The script finds its files from its own place, so every run gets a
-# scratch tree holding a copy of it and the Liberty text as the
-# typical mav_cbff_1.lib. A text of {} leaves the Liberty file out.
+# scratch tree holding a copy of it, the Liberty reader it sources and
+# the Liberty text as the typical mav_cbff_1.lib. A text of {} leaves
+# the Liberty file out.
 proc run_case {name text} {
     global root work
     set tree [file join $work $name]
     file delete -force $tree
     file mkdir [file join $tree scripts] [file join $tree build lib typ_1p20V_25C]
-    file copy [file join $root scripts write_verilog.tcl] [file join $tree scripts]
+    foreach script {write_verilog.tcl liberty.tcl} {
+        file copy [file join $root scripts $script] [file join $tree scripts]
+    }
     if {$text ne ""} {
         set handle [open [file join $tree build lib typ_1p20V_25C mav_cbff_1.lib] w]
         puts -nonewline $handle $text
@@ -126,8 +129,8 @@ test kit-liberty {the reader takes the kit's typical Liberty} -body {
     }
     set path [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib \
         sg13g2_stdcell_typ_1p20V_25C.lib]
-    set library [lindex [verilog::only_group [verilog::read_liberty $path] library "" kit] 3]
-    set cell [lindex [verilog::only_group $library cell sg13g2_dfrbp_1 kit] 3]
+    set library [liberty::body [liberty::group [liberty::read_file $path] library * kit]]
+    set cell [liberty::body [liberty::group $library cell sg13g2_dfrbp_1 kit]]
     set figures [verilog::timing_figures $library $cell [verilog::time_scale $library kit] \
         CLK D Q kit]
     lmap key {rise fall setup_rise setup_fall hold_rise hold_fall} {dict get $figures $key}
@@ -192,11 +195,11 @@ test missing-table {an arc without cell_fall is an error} -body {
 test short-row {a row one value short is an error} -body {
     failure [run_case short_row [variant $typical "0.16371, 0.19852, 0.32647, 0.80119" \
         "0.16371, 0.19852, 0.32647"]]
-} -match glob -result {1 {write_verilog: */mav_cbff_1.lib: cell mav_cbff_1 pin Q rising_edge cell_rise at line * has 3 values in row 2, its indexes give 4} 0}
+} -match glob -result {1 {write_verilog: */mav_cbff_1.lib: cell mav_cbff_1 pin Q rising_edge cell_rise at line * has a row of 3 values, not 4} 0}
 
 test missing-row {a table one row short is an error} -body {
     failure [run_case missing_row [variant $typical "\"-0.03318, -0.01247, 0.04561\", \\" ""]]
-} -match glob -result {1 {write_verilog: */mav_cbff_1.lib: cell mav_cbff_1 pin D hold_rising rise_constraint at line * has 1 rows of values, its indexes give 2} 0}
+} -match glob -result {1 {write_verilog: */mav_cbff_1.lib: cell mav_cbff_1 pin D hold_rising rise_constraint at line * has 1 rows, not 2} 0}
 
 test not-a-number {a value that is not a number is an error} -body {
     failure [run_case not_a_number [variant $typical "0.08457," "0.08457x,"]]
