@@ -25,11 +25,15 @@ proc library_cells {} {
     return $cells
 }
 
-proc require_cell {cell} {
-    global root
+proc require_listed {cell} {
     if {$cell ni [library_cells]} {
         fail "unknown cell '$cell' (library: [join [library_cells] {, }])"
     }
+}
+
+proc require_cell {cell} {
+    global root
+    require_listed $cell
     foreach path [list mag/$cell.mag spice/$cell.spice] {
         if {![file exists [file join $root $path]]} {
             fail "$cell: missing $path"
@@ -69,18 +73,22 @@ proc remove_partial {cell} {
     }
 }
 
+# Magic in batch with the kit's rc file, on one of the scripts/ files
+proc run_magic {cell script} {
+    global root env
+    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set env(MAVOTE_CELL) $cell
+    run "magic ($cell)" magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root scripts $script] < /dev/null
+}
+
 proc views_layout {cell} {
-    global root config env
+    global root config
     require_cell $cell
     require_tools magic signoff
     file mkdir [file join $root build gds] [file join $root build lef]
 
-    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-    set env(MAVOTE_CELL) $cell
-    if {[catch {
-        run "magic ($cell)" magic -dnull -noconsole -rcfile $rcfile \
-            [file join $root scripts magic_views.tcl] < /dev/null
-    } message]} {
+    if {[catch {run_magic $cell magic_views.tcl} message]} {
         remove_partial $cell
         fail $message
     }
@@ -100,9 +108,7 @@ proc views_layout {cell} {
 # when Magic finishes.
 proc draw_layout {cell} {
     global root env
-    if {$cell ni [library_cells]} {
-        fail "unknown cell '$cell' (library: [join [library_cells] {, }])"
-    }
+    require_listed $cell
     if {![file exists [file join $root layout $cell.tcl]]} {
         fail "$cell: missing layout/$cell.tcl"
     }
@@ -111,11 +117,8 @@ proc draw_layout {cell} {
     file mkdir $out
     file delete -force [file join $out $cell.mag]
 
-    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-    set env(MAVOTE_CELL) $cell
     set env(MAVOTE_OUT) $out
-    run "magic ($cell)" magic -dnull -noconsole -rcfile $rcfile \
-        [file join $root scripts draw_cell.tcl] < /dev/null
+    run_magic $cell draw_cell.tcl
     if {![file exists [file join $out $cell.mag]]} {
         fail "$cell: magic wrote no build/mag/$cell.mag"
     }
