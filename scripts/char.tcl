@@ -275,6 +275,49 @@ proc char::seed {results i j data_slews clock_slews default} {
     return [expr {$previous + ($previous - $before) * $scale}]
 }
 
+# ------------------------------------------------------------------ power checks
+# Charge into a pin is positive on either edge, and a rise and a fall
+# together cost energy. A single edge may return energy through
+# gate-drain coupling (CLK low and D rising does so here and in the
+# kit's own flip-flop), so it is not refused alone.
+proc char::check_capacitance {cell corner pin edge value where} {
+    if {$value < 0} {
+        fail [format "%s %s: %s %s capacitance %.4g pF is negative %s" \
+            $cell [dict get $corner name] $pin $edge $value $where]
+    }
+}
+
+proc char::check_energy {cell corner pin rise fall where} {
+    if {$rise + $fall < 0} {
+        fail [format "%s %s: %s rise plus fall internal energy %.4g pJ is negative %s\
+            (rise %.4g, fall %.4g)" $cell [dict get $corner name] $pin \
+            [expr {$rise + $fall}] $where $rise $fall]
+    }
+}
+
+# Energy and capacitance of one input pin at one slew, both stored
+# states, checked before they are kept
+proc char::pin_power {cell corner pin name slew fastest clock_high leak} {
+    variable ng
+    set result [step $cell $corner "$name energy at slew [ns $slew] ns" {
+        bench::toggle ng $corner $pin $slew $fastest $clock_high $leak
+    }]
+    foreach instance {a b} stored {0 1} {
+        set figures [dict get $result $instance]
+        set where "at slew [ns $slew] ns with Q = $stored"
+        if {$pin eq "data"} {
+            append where " and CLK = $clock_high"
+        }
+        foreach edge {rise fall} {
+            check_capacitance $cell $corner $name $edge \
+                [dict get $figures ${edge}_capacitance] $where
+        }
+        check_energy $cell $corner $name [dict get $figures rise_energy] \
+            [dict get $figures fall_energy] $where
+    }
+    return $result
+}
+
 proc char::probe_pair {corner kind data_slew clock_slew settled parameters} {
     return [bench::constraint_probe ::char::ng $corner $kind $data_slew $clock_slew \
         $settled $parameters]
@@ -334,11 +377,13 @@ proc char::characterise {cell corner kit netlist} {
         set slew [lindex $slews $i]
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
-            set point [step $cell $corner \
-                "$clock to $output at $clock slew [ns $slew] ns, load [ns $load] pF" {
+            set where "at $clock slew [ns $slew] ns, load [ns $load] pF"
+            set point [step $cell $corner "$clock to $output $where" {
                 bench::clock_edge ng $corner $slew $load \
                     [{*}$leak_of {0 1 0}] [{*}$leak_of {0 0 1}]
             }]
+            check_energy $cell $corner $output [dict get $point rise_energy] \
+                [dict get $point fall_energy] $where
             dict for {key value} $point {
                 dict set tables $key $i,$j $value
             }
@@ -370,9 +415,7 @@ proc char::characterise {cell corner kit netlist} {
                     a_first [{*}$leak_of [list $c 0 0]] a_second [{*}$leak_of [list $c 1 0]] \
                     b_first [{*}$leak_of [list $c 1 1]] b_second [{*}$leak_of [list $c 0 1]]]
             }
-            set result [step $cell $corner "$name energy at slew [ns $slew] ns" {
-                bench::toggle ng $corner $pin $slew $fastest $clock_high $leak
-            }]
+            set result [pin_power $cell $corner $pin $name $slew $fastest $clock_high $leak]
             foreach instance {a b} stored {0 1} {
                 set state [list $pin $clock_high $stored]
                 dict for {key value} [dict get $result $instance] {

@@ -343,13 +343,14 @@ proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall {energy 
 }
 
 # ------------------------------------------------------------------ pin toggles
-# Toggles one input up and back down (a) or down and back up (b) with
-# the other input held so that Q keeps its stored value. pin is clock
-# or data; with clock_high the clock first rises at the fastest slew
-# and the data pin toggles after it. Returns, per instance, the rise
-# and fall energy (pJ) and the pin's rise and fall capacitance (pF).
-# leak is a dict of the leakage of the states the windows start in,
-# keyed a_first, a_second, b_first, b_second.
+# Toggles one input twice with the other input held so that Q keeps
+# its stored value. The clock rises and falls in both instances; the
+# data leaves its stored level and returns. pin is clock or data; with
+# clock_high the clock first rises at the fastest slew and the data pin
+# toggles after it. Returns, per instance, the rise and fall energy
+# (pJ) and the pin's rise and fall capacitance (pF). leak is a dict of
+# the leakage of the states the windows start in, keyed a_first,
+# a_second, b_first, b_second.
 proc bench::toggle {sessionVar corner pin slew fastest clock_high leak} {
     upvar 1 $sessionVar session
     variable start
@@ -398,19 +399,26 @@ proc bench::toggle {sessionVar corner pin slew fastest clock_high leak} {
                 error [format "Q moved to %.3f V while D changed" [dict get $values m$instance]]
             }
         }
-        set energy1 [expr {-[dict get $values s1$instance] * $vdd * 1e12
-            - [dict get $leak ${instance}_first] * ($second - $first) * 1e-9}]
-        set energy2 [expr {-[dict get $values s2$instance] * $vdd * 1e12
-            - [dict get $leak ${instance}_second] * ($stop - $second) * 1e-9}]
-        set charge1 [expr {-[dict get $values p1$instance] / $vdd * 1e12}]
-        set charge2 [expr {[dict get $values p2$instance] / $vdd * 1e12}]
-        if {$stored} {
-            dict set result $instance [dict create fall_energy $energy1 rise_energy $energy2 \
-                fall_capacitance [expr {-$charge1}] rise_capacitance [expr {-$charge2}]]
-        } else {
-            dict set result $instance [dict create rise_energy $energy1 fall_energy $energy2 \
-                rise_capacitance $charge1 fall_capacitance $charge2]
+
+        # The clock starts low in both instances, the data at the stored
+        # value, so each window is named by the edge the pin makes in it.
+        set first_edge [expr {$pin eq "data" && $stored ? "fall" : "rise"}]
+        set second_edge [expr {$first_edge eq "rise" ? "fall" : "rise"}]
+        set windows [list \
+            $first_edge  s1 p1 ${instance}_first  [expr {$second - $first}] \
+            $second_edge s2 p2 ${instance}_second [expr {$stop - $second}]]
+        set figures [dict create]
+        foreach {edge supply pin_charge leak_key length} $windows {
+            set energy [expr {-[dict get $values $supply$instance] * $vdd * 1e12
+                - [dict get $leak $leak_key] * $length * 1e-9}]
+            set charge [expr {[dict get $values $pin_charge$instance] / $vdd * 1e12}]
+            if {$edge eq "rise"} {
+                set charge [expr {-$charge}]
+            }
+            dict set figures ${edge}_energy $energy
+            dict set figures ${edge}_capacitance $charge
         }
+        dict set result $instance $figures
     }
     return $result
 }
