@@ -19,6 +19,12 @@ proc search::outcome {vdd final want cq settled} {
     if {$share > 0.1 && $share < 0.9} {
         error [format "Q left at %.3f V, between 10%% and 90%% of the supply" $final]
     }
+
+    # A crossing at or before the clock edge is an error at either final
+    # level, because the Q of an edge-triggered cell follows the clock.
+    if {[string is double -strict $cq] && $cq <= 0} {
+        error [format "Q crossed 50%% at %.4f ns, not after the clock edge" $cq]
+    }
     set level [expr {$share >= 0.9 ? 1 : 0}]
     if {$level != $want} {
         return not_captured

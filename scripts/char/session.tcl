@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval session {
+    variable time_limit 300
     variable fatal_patterns {
         {timestep too small}
         {simulation\(s\) aborted}
@@ -22,8 +23,10 @@ namespace eval session {
 }
 
 # Opens `ngspice -p` (or another command, for tests) in folder, which
-# must hold the .spiceinit that the kit's models need.
+# must hold the .spiceinit that the kit's models need. time_limit (s)
+# bounds the wait for the reply to each send.
 proc session::open_session {folder {command {ngspice -p}}} {
+    variable time_limit
     set here [pwd]
     cd $folder
     set status [catch {open |[concat $command [list 2>@1]] r+} channel]
@@ -33,7 +36,8 @@ proc session::open_session {folder {command {ngspice -p}}} {
     }
     fconfigure $channel -buffering line -translation lf
     set log [open [file join $folder session.log] w]
-    return [dict create channel $channel log $log count 0 folder $folder]
+    return [dict create channel $channel log $log count 0 folder $folder \
+        time_limit $time_limit]
 }
 
 proc session::close_session {sessionVar} {
@@ -41,17 +45,29 @@ proc session::close_session {sessionVar} {
     if {![dict exists $session channel]} return
     set channel [dict get $session channel]
     catch {puts $channel quit; flush $channel}
+
+    # A stopped session is closed without blocking, because a blocking
+    # close waits for a process that may not have ended yet.
+    if {[dict exists $session stopped]} {
+        catch {fconfigure $channel -blocking 0}
+    }
     catch {close $channel}
     catch {close [dict get $session log]}
     dict unset session channel
 }
 
 # Sends lines and returns what ngspice printed up to the echoed mark.
-# An ended process or a missing mark is an error.
+# An ended process, a missing mark or no mark within the session's
+# time_limit is an error.
 proc session::send {sessionVar lines} {
     upvar 1 $sessionVar session
+    variable ready
     set channel [dict get $session channel]
     set log [dict get $session log]
+    set limit [dict get $session time_limit]
+    if {[dict exists $session stopped]} {
+        error "ngspice was stopped after an earlier time-out"
+    }
     dict incr session count
     set mark "@@mark[dict get $session count]"
     foreach line $lines {
@@ -66,19 +82,56 @@ proc session::send {sessionVar lines} {
     } message]} {
         error "ngspice stopped: $message"
     }
+
+    # read without blocking, waking on output or at the deadline
+    set deadline [expr {[clock milliseconds] + round(1000.0 * $limit)}]
+    fconfigure $channel -blocking 0
     set output ""
-    while 1 {
-        if {[gets $channel line] < 0} {
-            puts $log "(end of output)"
-            flush $log
-            error "ngspice output ended before the run finished (last command: [lindex $lines end])"
+    set status [catch {
+        while 1 {
+            if {[gets $channel line] >= 0} {
+                if {[string trim $line] eq $mark} break
+                puts $log $line
+                append output $line \n
+                continue
+            }
+            if {[eof $channel]} {
+                puts $log "(end of output)"
+                error "ngspice output ended before the run finished\
+                    (last command: [lindex $lines end])"
+            }
+            set left [expr {$deadline - [clock milliseconds]}]
+            if {$left <= 0} {
+                puts $log "(no reply within $limit s)"
+                stop session
+                error "ngspice gave no reply within $limit s\
+                    (last command: [lindex $lines end])"
+            }
+            set ready ""
+            set timer [after $left [list set ::session::ready timeout]]
+            fileevent $channel readable [list set ::session::ready readable]
+            vwait ::session::ready
+            after cancel $timer
+            fileevent $channel readable {}
         }
-        if {[string trim $line] eq $mark} break
-        puts $log $line
-        append output $line \n
+    } message options]
+    if {![dict exists $session stopped]} {
+        fconfigure $channel -blocking 1
     }
     flush $log
+    if {$status} {
+        return -options $options $message
+    }
     return $output
+}
+
+# Ends the processes of a session that gave no reply
+proc session::stop {sessionVar} {
+    upvar 1 $sessionVar session
+    dict set session stopped 1
+    foreach id [pid [dict get $session channel]] {
+        catch {exec kill $id}
+    }
 }
 
 # Checks ngspice output and returns the values printed for names, as a

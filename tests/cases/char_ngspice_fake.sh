@@ -5,9 +5,10 @@
 # meas and print answer with the given value. A value of failed prints
 # ngspice's failed-measure lines, garbled prints a broken number, and a
 # name not given prints nothing. tran=end stops the program at the
-# first tran and tran=abort prints a timestep failure. A value of the
-# form FIRST/SECOND gives FIRST after the first tran and SECOND after
-# every later one.
+# first tran, tran=abort prints a timestep failure and tran=silent
+# stops reading and answering at the first tran, as a hung ngspice
+# does, and ends 20 s later. A value of the form FIRST/SECOND gives
+# FIRST after the first tran and SECOND after every later one.
 
 set -f
 given="$*"
@@ -49,6 +50,7 @@ while IFS= read -r line; do
                 end)   echo "Initial Transient Solution"; exit 0 ;;
                 abort) echo "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
                        echo "tran simulation(s) aborted" ;;
+                silent) exec sleep 20 ;;
             esac ;;
         meas)  answer "$3" "$line" ;;
         print) answer "$2" "$line" ;;
