@@ -66,9 +66,10 @@ proc run {what args} {
 }
 
 # ------------------------------------------------------------------ views
-proc remove_partial {cell} {
+proc remove_views {cell} {
     global root
-    foreach path [list build/gds/$cell.gds build/lef/$cell.lef] {
+    foreach path [list build/gds/$cell.gds build/gds/$cell.gds.part \
+                      build/lef/$cell.lef build/lef/$cell.lef.part.lef] {
         file delete -force [file join $root $path]
     }
 }
@@ -88,13 +89,16 @@ proc views_layout {cell} {
     require_tools magic signoff
     file mkdir [file join $root build gds] [file join $root build lef]
 
+    # Earlier views are removed first, so that a Magic run that writes
+    # nothing cannot pass on them.
+    remove_views $cell
     if {[catch {run_magic $cell magic_views.tcl} message]} {
-        remove_partial $cell
+        remove_views $cell
         fail $message
     }
     foreach path [list build/gds/$cell.gds build/lef/$cell.lef] {
         if {![file exists [file join $root $path]]} {
-            remove_partial $cell
+            remove_views $cell
             fail "$cell: magic wrote no $path"
         }
     }

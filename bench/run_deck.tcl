@@ -15,6 +15,10 @@ namespace eval deck {
         fast_1p32V_m40C {process ff vdd 1.32 temp -40}
     }
 
+    # a hung ngspice is stopped after this many seconds, which no bench
+    # comes near (the 50 us bridge run takes well under a minute)
+    variable time_limit 900
+
     # ngspice lines that void a run, as signoff reads them
     variable error_pattern {(?i)^\s*(error|fatal)\b|\merror:|simulation\(s\) aborted|timestep too small|no such vector|no such command|failed!|unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname}
 }
@@ -100,6 +104,7 @@ proc deck::write {folder corner_name netlist deck_path {params {}}} {
 # ------------------------------------------------------------------
 proc deck::run {folder {ngspice ngspice}} {
     variable error_pattern
+    variable time_limit
     set here [pwd]
     set ::env(PDK) ihp-sg13g2
     set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
@@ -107,11 +112,16 @@ proc deck::run {folder {ngspice ngspice}} {
     cd $folder
 
     # stdout and stderr apart, so that a message never splits a number
-    set failed [catch {exec {*}$ngspice -b run.sp >run.log 2>run.err} problem]
+    set failed [catch {exec timeout $time_limit {*}$ngspice -b run.sp >run.log 2>run.err} \
+        problem options]
     cd $here
 
     set text [read_file [file join $folder run.log]]
     set messages [read_file [file join $folder run.err]]
+    if {$failed && [lrange [dict get $options -errorcode] 0 0] eq "CHILDSTATUS"
+            && [lindex [dict get $options -errorcode] 2] == 124} {
+        error "ngspice gave no result within $time_limit s in $folder"
+    }
     if {$failed} {
         error "ngspice failed in $folder: [string trim $problem]"
     }

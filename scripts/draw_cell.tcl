@@ -76,7 +76,8 @@ set status [catch {
 } message]
 if {$status} {
     puts stderr "draw_cell: $message"
-    quit -noprompt
+
+    # quit ends Magic with status 0, so exit is called alone
     exit 1
 }
 quit -noprompt

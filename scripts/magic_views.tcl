@@ -16,6 +16,12 @@ set status [catch {
     load $cell
     select top cell
 
+    # Magic reads a .mag with a format error as a new, empty cell and
+    # raises no error, so the drawn cell's FIXED_BBOX is looked for.
+    if {[llength [property FIXED_BBOX]] != 4} {
+        error "mag/$cell.mag loads as a cell without FIXED_BBOX"
+    }
+
     # GDS
     gds write $gds.part
     file rename -force $gds.part $gds
@@ -26,7 +32,8 @@ set status [catch {
 } message]
 if {$status} {
     puts stderr "magic_views: $message"
-    quit -noprompt
+
+    # quit ends Magic with status 0, so exit is called alone
     exit 1
 }
 quit -noprompt

@@ -40,25 +40,34 @@ proc verilog::timing_arc {pin clock kind what} {
     return [lindex $found 0]
 }
 
-# Figure in ns, written with three decimals. The written figure must
-# lie within the table's range, widened by the rounding step.
+# Figure in ns at the first grid point, written with three decimals
 proc verilog::figure {arc table_kind library_body scale what} {
     set statement [liberty::group [liberty::body $arc] $table_kind * $what]
     set what "$what $table_kind at line [lindex $statement 4]"
     set values [concat {*}[dict get [liberty::table $statement $library_body $what] values]]
-    set value [lindex $values 0]
-    set low [tcl::mathfunc::min {*}$values]
-    set high [tcl::mathfunc::max {*}$values]
-    set text [format %.3f [expr {$value * $scale}]]
+    set low [expr {[tcl::mathfunc::min {*}$values] * $scale}]
+    set high [expr {[tcl::mathfunc::max {*}$values] * $scale}]
+    return [written_figure [expr {[lindex $values 0] * $scale}] $low $high $what]
+}
+
+proc verilog::written_figure {value low high what} {
+    if {$value < $low || $value > $high} {
+        fail "$what: $value ns lies outside the table range $low to $high ns"
+    }
+    set text [format %.3f $value]
     if {$text eq "-0.000"} {
         set text 0.000
     }
-    set step 0.0005000001
-    if {$text < $low * $scale - $step || $text > $high * $scale + $step} {
-        fail "$what: $text ns lies outside the table range\
-              [format %.4f [expr {$low * $scale}]] to [format %.4f [expr {$high * $scale}]] ns"
-    }
+    check_rounding $text $value $what
     return $text
+}
+
+# Half a picosecond, with 1e-12 ns for the binary form of a value that
+# lies exactly halfway.
+proc verilog::check_rounding {text value what} {
+    if {abs($text - $value) > 0.0005 + 1e-12} {
+        fail "$what: $text ns is more than 0.0005 ns from $value ns"
+    }
 }
 
 proc verilog::pin_name {text what} {

@@ -107,6 +107,17 @@ test runner-1.9 {ngspice error in a real run fails} -body {
         [file join $cases bridge_bad_probe.sp]
 } -returnCodes error -match glob -result {ngspice error in *}
 
+test runner-1.10 {an ngspice that gives nothing within the limit fails} -body {
+    set folder [file join $runs hung]
+    deck::write $folder typ_1p20V_25C $schematic $bridge
+    set saved $deck::time_limit
+    set deck::time_limit 2
+    set start [clock seconds]
+    set status [catch {deck::run $folder [fake hung]} message]
+    set deck::time_limit $saved
+    list $status [expr {[clock seconds] - $start < 15}] $message
+} -match glob -result {1 1 {ngspice gave no result within 2 s in *}}
+
 # ------------------------------------------------------------------
 # sequence judgement
 # ------------------------------------------------------------------
@@ -285,6 +296,15 @@ test bridge-2.11 {each figure printed once} -body {
     lsort [dict keys $figures]
 } -result {cbg_high q_kept xy_mv}
 
+# Q leaves its rail from 20 to 30 us and is back at it by the end.
+test bridge-2.12 {Q of state 0 at half the supply for 10 us} -body {
+    stub_figures bridge_q_dip0 $bridge q_kept {stub_dip0 0.5 stub_dip_from 20u stub_dip_to 30u}
+} -result 0.00
+
+test bridge-2.13 {Q of state 1 at half the supply for 10 us} -body {
+    stub_figures bridge_q_dip1 $bridge q_kept {stub_dip1 0.5 stub_dip_from 20u stub_dip_to 30u}
+} -result 0.00
+
 # ------------------------------------------------------------------
 # clkfall bench
 # ------------------------------------------------------------------
@@ -308,5 +328,20 @@ test clkfall-2.2 {Q at 0.101 of the supply in state 0} -body {
 test clkfall-2.3 {Q at 0.899 of the supply in state 1} -body {
     stub_figures clkfall_lost1 $clkfall q_kept {stub_q0 0.099 stub_q1 0.899}
 } -result 0.00
+
+# Q leaves its rail from 6 to 7 ns and is back at it by the end. The
+# same dip before 2 ns, while the capture settles, is not judged.
+test clkfall-2.4 {Q of state 0 at half the supply for 1 ns} -body {
+    stub_figures clkfall_dip0 $clkfall q_kept {stub_dip0 0.5 stub_dip_from 6n stub_dip_to 7n}
+} -result 0.00
+
+test clkfall-2.5 {Q of state 1 at half the supply for 1 ns} -body {
+    stub_figures clkfall_dip1 $clkfall q_kept {stub_dip1 0.5 stub_dip_from 6n stub_dip_to 7n}
+} -result 0.00
+
+test clkfall-2.6 {Q at half the supply in both states before 2 ns} -body {
+    stub_figures clkfall_dip_early $clkfall q_kept \
+        {stub_dip0 0.5 stub_dip1 0.5 stub_dip_from 1n stub_dip_to 1.8n}
+} -result 1.00
 
 cleanupTests

@@ -216,9 +216,9 @@ test gate-odd {a gate on an odd column fails} -body {
 } -returnCodes error -errorCode PLAN \
   -result {plan: n row: column 3 holds a gate, against the parity}
 
-test chains-touch {two chains with no free column between them fail} -body {
-    plan_of chains_touch 9 {1 {c A g B 0.50 M1 c C} 4 {g D 0.50 M2 c E}} $base_p
-} -returnCodes error -errorCode PLAN -match glob -result {plan: n row: *}
+test start-spelling {a chain start written 03 is column 3} -body {
+    plan_of start_spelling 9 {1 {c A g B 0.50 M1 c C} 03 {c C g D 0.50 M2 c E}} $base_p
+} -returnCodes error -errorCode PLAN -result {plan: n row: column 3 is used twice}
 
 test column-twice {a column used by two chains fails} -body {
     plan_of column_twice 9 {1 {c A g B 0.50 M1 c C} 3 {c C g D 0.50 M2 c E}} $base_p

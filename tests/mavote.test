@@ -30,6 +30,54 @@ proc mavote {copy args} {
     return [list $code [string trim $output]]
 }
 
+proc read_bytes {path} {
+    set handle [open $path rb]
+    set bytes [read $handle]
+    close $handle
+    return $bytes
+}
+
+# GDS and LEF written by Magic from the committed .mag, as a later run
+# finds them in build/
+proc good_views {copy} {
+    global env
+    set pdk_root /opt/pdk
+    if {[info exists env(PDK_ROOT)]} {
+        set pdk_root $env(PDK_ROOT)
+    }
+    set rcfile [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    file mkdir $copy/build/gds $copy/build/lef
+    exec env MAVOTE_CELL=mav_cbff_1 magic -dnull -noconsole -rcfile $rcfile \
+        $copy/scripts/magic_views.tcl < /dev/null 2>@1
+    return [dict create \
+        gds/mav_cbff_1.gds [read_bytes $copy/build/gds/mav_cbff_1.gds] \
+        lef/mav_cbff_1.lef [read_bytes $copy/build/lef/mav_cbff_1.lef]]
+}
+
+# files in build/gds and build/lef that are not the earlier views
+proc views_changed {copy before} {
+    set changed {}
+    foreach path [lsort [glob -nocomplain -directory $copy/build gds/* lef/*]] {
+        set name [file join [file tail [file dirname $path]] [file tail $path]]
+        if {![dict exists $before $name] || [read_bytes $path] ne [dict get $before $name]} {
+            lappend changed $name
+        }
+    }
+    return $changed
+}
+
+# a magic on the PATH that runs tests/cases/magic_fake.sh in one mode
+proc fake_magic {copy mode} {
+    global root env
+    set bin [file join $copy fake_bin]
+    file mkdir $bin
+    set handle [open $bin/magic w]
+    puts $handle "#!/bin/sh\nexec sh [file join $root tests cases magic_fake.sh] $mode \"\$@\""
+    close $handle
+    file attributes $bin/magic -permissions 0755
+    set env(PATH) $bin:$env(PATH)
+}
+
 test unknown-command {an unknown command fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
@@ -56,6 +104,42 @@ test missing-mag {a missing .mag fails and leaves no partial view} -setup {
         [file exists $copy/build/gds/mav_cbff_1.gds] \
         [file exists $copy/build/lef/mav_cbff_1.lef]
 } -result {1 {mavote: mav_cbff_1: missing mag/mav_cbff_1.mag} 0 0}
+
+test magic-unreadable {a .mag Magic cannot read fails and leaves no partial view} -setup {
+    set copy [scratch_copy]
+    set before [good_views $copy]
+    set handle [open $copy/mag/mav_cbff_1.mag w]
+    puts $handle garbage
+    close $handle
+} -body {
+    lassign [mavote $copy views mav_cbff_1 --layout] code output
+    set lines [split $output \n]
+    list [dict size $before] $code [lsearch -all -inline -glob $lines magic_views:*] \
+        [lindex $lines end] [views_changed $copy $before]
+} -result {2 1 {{magic_views: mag/mav_cbff_1.mag loads as a cell without FIXED_BBOX}}\
+ {mavote: magic (mav_cbff_1) failed (exit 1)} {}}
+
+test magic-partial {Magic that writes part of a view and fails leaves no partial view} -setup {
+    set copy [scratch_copy]
+    set before [good_views $copy]
+    set saved $env(PATH)
+    fake_magic $copy partial
+} -body {
+    list {*}[mavote $copy views mav_cbff_1 --layout] [views_changed $copy $before]
+} -cleanup {
+    set env(PATH) $saved
+} -result {1 {mavote: magic (mav_cbff_1) failed (exit 3)} {}}
+
+test magic-silent {Magic that writes nothing does not pass on earlier views} -setup {
+    set copy [scratch_copy]
+    set before [good_views $copy]
+    set saved $env(PATH)
+    fake_magic $copy silent
+} -body {
+    list {*}[mavote $copy views mav_cbff_1 --layout] [views_changed $copy $before]
+} -cleanup {
+    set env(PATH) $saved
+} -result {1 {mavote: mav_cbff_1: magic wrote no build/gds/mav_cbff_1.gds} {}}
 
 test missing-schematic {a missing schematic fails and names it} -setup {
     set copy [scratch_copy]

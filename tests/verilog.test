@@ -159,6 +159,46 @@ test second-run {a second run writes the same bytes} -body {
 } -result {0 1 mav_cbff_1.v}
 
 # ------------------------------------------------------------------
+# Range and rounding
+# ------------------------------------------------------------------
+test range-low {a value at the low end of its table is written} -body {
+    verilog::written_figure 0.1 0.1 0.2 "Q cell_rise"
+} -result 0.100
+
+test range-below {a value 0.1 fs below its table is an error} -body {
+    verilog::written_figure 0.0999999 0.1 0.2 "Q cell_rise"
+} -returnCodes error -errorCode VERILOG \
+  -result {Q cell_rise: 0.0999999 ns lies outside the table range 0.1 to 0.2 ns}
+
+test range-high {a value at the high end of its table is written} -body {
+    verilog::written_figure 0.2 0.1 0.2 "Q cell_rise"
+} -result 0.200
+
+test range-above {a value 0.1 fs above its table is an error} -body {
+    verilog::written_figure 0.2000001 0.1 0.2 "Q cell_rise"
+} -returnCodes error -errorCode VERILOG \
+  -result {Q cell_rise: 0.2000001 ns lies outside the table range 0.1 to 0.2 ns}
+
+test range-negative {a negative hold inside its table is written} -body {
+    verilog::written_figure -0.0334 -0.04 0.05 "D hold"
+} -result -0.033
+
+test rounding-half {text 0.0005 ns either side of the value passes} -body {
+    list [verilog::check_rounding 0.142 0.1425 "Q cell_rise"] \
+        [verilog::check_rounding 0.143 0.1425 "Q cell_rise"]
+} -result {{} {}}
+
+test rounding-above {text 0.00051 ns above the value is an error} -body {
+    verilog::check_rounding 0.143 0.14249 "Q cell_rise"
+} -returnCodes error -errorCode VERILOG \
+  -result {Q cell_rise: 0.143 ns is more than 0.0005 ns from 0.14249 ns}
+
+test rounding-below {text 0.00051 ns below the value is an error} -body {
+    verilog::check_rounding -0.034 -0.03349 "D hold"
+} -returnCodes error -errorCode VERILOG \
+  -result {D hold: -0.034 ns is more than 0.0005 ns from -0.03349 ns}
+
+# ------------------------------------------------------------------
 # Missing and garbled Liberty
 # ------------------------------------------------------------------
 test usage {a run without a cell is an error} -body {

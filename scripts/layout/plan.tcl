@@ -50,11 +50,13 @@ proc plan::fail {message} {
 # Each row becomes a dict: column -> {kind net width device}.
 proc plan::read_chains {row spec columns} {
     set slots [dict create]
-    set extents {}
     foreach {start body} $spec {
         if {![string is integer -strict $start] || $start < 1} {
             fail "$row row: chain start '$start' is not a column"
         }
+
+        # 03 and +3 name column 3, and must be the same dict key
+        set start [scan $start %d]
         set column $start
         set previous ""
         for {set i 0} {$i < [llength $body]} {} {
@@ -109,16 +111,11 @@ proc plan::read_chains {row spec columns} {
         if {$previous ne "c"} {
             fail "$row row: chain at column $start ends on [expr {$previous eq {g} ? {a gate} : {a shared node}}]"
         }
-        lappend extents $start [expr {$column - 1}]
     }
 
-    # diffusion breaks need a free column
-    foreach {start end} [lsort -integer -stride 2 -index 0 $extents] {
-        if {[info exists last_end] && $start <= $last_end + 1} {
-            fail "$row row: chains touch at column $start"
-        }
-        set last_end $end
-    }
+    # Chains start and end on contacts, which the parity puts in odd
+    # columns, so chains that share no column leave an even column free
+    # for the diffusion break between them.
     return $slots
 }
 

@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------
 # sh ngspice_fake.sh MODE -b DECK
 # good prints every figure of sequence.sp, right at 1.2 V. The other
-# modes spoil one thing: silent, garbled, nan, missing, error, status.
+# modes spoil one thing: silent, garbled, nan, missing, error, status,
+# and hung, which waits 30 s before it prints anything.
 
 mode=$1
 
 case $mode in
     silent) exit 0 ;;
+    hung)   sleep 30 ;;
 esac
 
 for step in 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24; do
