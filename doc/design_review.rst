@@ -171,3 +171,161 @@ simulation that shows it.
        reported, the long pulse passing in both) is in the pending row of
        the filter bench.
      - Pending row.
+
+3 Findings of the first measurement
+===================================
+
+After mav_cbff_1 was drawn, its views were measured by runs made apart
+from the project's own code: a place-and-route of a 24-register frame
+block with the sign-off routed check, a rule count of the layout beside
+sg13g2_dfrbp_1, planted changes in the tests, a draw of design faults
+and a comparison bench in the environment of Section IV of the reference
+paper. The table below gives each finding with the test or run of this
+project that covers it, or the pending row that stands for the part not
+yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The routed block fails the kit's DRC with 13 errors (V1.a, V1.b,
+       M2.c1) on D and CLK pins of mav_cbff_1, because the LEF has no
+       cut layers and the router drops its Via1 on the cell's own cut.
+     - high
+     - Wiring inside a cell on GatPoly and Metal1. A cut that remains is
+       written into the LEF, in the pin's PORT or in OBS.
+     - Not built. The routed check of the frame block (pending rows
+       mavote:routed and plan:block:frame) and the LEF with cut layers
+       (pending row plan:lef:cut_layers).
+   * - R14
+     - ``set_dont_touch`` on the flip-flops before placement leaves VDD
+       and VSS open (ODB-0383) and stops clock tree synthesis
+       (ODB-0370).
+     - high
+     - No dont_touch on clocked cells. Each flip-flop is kept because it
+       is alone in its equivalence class.
+     - Not built. The block's cell-count test (pending row
+       plan:block:frame).
+   * - R15
+     - The clock toggle filed the first window of the Q = 1 instance as
+       a fall although the clock rises first in both instances. The
+       committed Liberty gave CLK a rise_capacitance_range from
+       -0.0110 pF and swapped CLK's rise and fall power with D and Q
+       high.
+     - high
+     - Each window is named by the edge that the pin makes in it. A
+       negative capacitance, or a negative sum of an arc's rise and fall
+       energy, stops the corner with the cell, pin and edge named.
+     - tests/power.test: the toggle through a fake session with a
+       different charge in every window, both pins and both stored
+       states (toggle-1.1 to toggle-1.3), and the refusals
+       (capacitance-1.1, energy-1.2, pin-power-1.2, pin-power-1.3).
+       tests/liberty_check.test: the committed Liberty's CLK energies
+       against a second simulation (R21).
+   * - R16
+     - mav_cbff_1 is 43 sites (78.0 um2, 1.48 times sg13g2_dfrbp_1),
+       every gate costs 0.96 um, and its Metal2 bars close 40 of the 42
+       vertical Metal2 tracks over it.
+     - high
+     - The kit's gate pitches (0.51 um contacted, 0.31 um uncontacted)
+       and Metal1 wiring, at most 30 sites.
+     - Not built. The redrawn cell, signoff's area figure and a
+       free-track count of every LEF (pending row plan:layout:density).
+   * - R17
+     - At typ in the comparison environment, CQ for a falling Q is
+       277.7 ps against 190.6 ps for the kit, hold is 107 ps to 134 ps
+       against a negative hold, and D and CLK load 12.8 fF and 8.0 fF
+       against 1.55 fF and 2.8 fF.
+     - high
+     - Sizing against the kit in the comparison environment, with the
+       aims of the plan.
+     - Not built. The comparison rows at both CI corners (pending row
+       plan:study:kit_comparison) and the block's hold slack at typ and
+       slow (pending row plan:block:frame).
+   * - R18
+     - Removing the cross-coupled load M2 from both views passes every
+       check, and the charge that flips the cell falls from 25 to 30 fC
+       to 17 to 20 fC.
+     - medium
+     - A critical-charge floor for each storage node of mav_cbff_1.
+     - Not built. The upset command and its rows (pending row
+       plan:command:upset) and the M2 fault (pending row
+       plan:fault:m2_removed).
+   * - R19
+     - The Liberty's setup for falling data is 28 ps (typ) and 76 ps
+       (slow) shorter than a separate bench finds at the same grid
+       point.
+     - medium
+     - The comparison bench runs once at the Liberty's first grid point
+       and is compared with the Liberty.
+     - Not built. Pending row plan:study:kit_comparison.
+
+4 Findings of the review of the repair plan
+===========================================
+
+The changed plan and the work drawn from findings R13 to R19 were read
+against the request, the plan, the committed Liberty, the kit's Liberty
+and the flow's scripts. The table below gives each finding as for
+Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Refusing every negative internal energy stops both CI corners on
+       a correct cell, because with CLK low a rising D returns energy
+       through gate-drain coupling, in this cell and in sg13g2_dfrbp_1.
+     - high
+     - A negative capacitance and a negative rise plus fall energy are
+       refused. A single edge's energy may be negative.
+     - tests/power.test: energy-1.1 keeps a negative edge with a larger
+       opposite edge, energy-1.2 refuses a sum just below zero with
+       either edge negative.
+   * - R21
+     - Charge over swing on CLK is nearly equal on both edges (8.04
+       against 8.02 fF), so a second simulation of capacitance cannot
+       see a rise and fall swap. The energies differ about threefold.
+     - high
+     - The second simulation measures CLK rise and fall internal energy
+       for each stored state, and capacitance is compared for sign and
+       size only.
+     - tests/liberty_check.test: the CLK internal power of both stored
+       states at the first slew against a separate deck, and the
+       characteriser's toggle in ngspice against the same deck.
+   * - R22
+     - A block timed at the fast corner needs a fast Liberty that only
+       ``make corners`` writes, and OpenSTA stops on a cell that a corner
+       lacks.
+     - high
+     - The CI block is timed at typ and slow. Hold at fast_1p32V_m40C is
+       a ``make corners`` block run.
+     - Not built. Pending rows plan:block:frame and
+       plan:command:corners.
+   * - R23
+     - A resize for speed and lighter pins can weaken the latch with
+       every check passing, because no critical-charge row exists.
+     - high
+     - The upset command and the critical-charge rows of mav_cbff_1 come
+       before the resize, with floors from the redrawn cell.
+     - Not built. Pending rows plan:command:upset and
+       plan:fault:m2_removed.
+   * - R24
+     - Unmet sizing aims written as pending rows would turn reported
+       figures into release gates.
+     - medium
+     - Unmet aims are stated in the datasheet beside the comparison
+       table, never as pending rows.
+     - Not built. Pending row plan:doc:datasheet; no pending row names a
+       sizing aim.
