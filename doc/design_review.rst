@@ -43,9 +43,10 @@ that will cover it is named and the item stands in ``signoff/pending``.
        one edge; constraint searches are seeded from the neighbouring
        grid point and stop at a 5 ps bracket.
      - The characteriser prints one time line a cell and corner in the CI
-       log. In ``make char`` on the project machine, mav_cbff_1 took
-       193 s at typ_1p20V_25C and 232 s at slow_1p08V_125C, the two
-       corners running side by side, against a target of 180 s a corner.
+       log. In ``bash .ci/run`` of commit 4c9bd67, mav_cbff_1 took 268 s
+       at typ_1p20V_25C and 328 s at slow_1p08V_125C, the two corners
+       running side by side, against a target of 180 s a corner (pending
+       row plan:budget:char_corner).
    * - R3
      - ``views`` characterised a cell and ``char`` did it again.
      - high
