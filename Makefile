@@ -6,12 +6,13 @@ CI_CORNERS := typ_1p20V_25C slow_1p08V_125C
 TCLSH      ?= tclsh
 TIME        = scripts/timed.sh
 
-export PDK_ROOT ?= /opt/pdk
-export PDK      := ihp-sg13g2
+export PDK_ROOT  ?= /opt/pdk
+export PDK       := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all layout char verilog test unit signoff corners clean
+.PHONY: all layout char verilog block test unit signoff corners clean
 
-all: verilog
+all: block
 
 layout:
 	@for cell in $(CELLS); do \
@@ -29,6 +30,11 @@ verilog: char
 	@for cell in $(CELLS); do \
 	    $(TIME) "verilog $$cell" $(TCLSH) mavote.tcl verilog $$cell || exit 1; \
 	done
+
+# the frame block, then the same block on the kit's flip-flop
+block: verilog
+	@$(TIME) "block mavote" $(TCLSH) mavote.tcl block
+	@$(TIME) "block baseline" $(TCLSH) mavote.tcl block --baseline
 
 unit:
 	@rm -f build/tests.summary

@@ -5,6 +5,7 @@
 #        tclsh mavote.tcl views CELL [--layout]
 #        tclsh mavote.tcl check CELL
 #        tclsh mavote.tcl char --corner NAME [--jobs N] [CELL ...]
+#        tclsh mavote.tcl block [--baseline]
 
 set root   [file dirname [file normalize [info script]]]
 set config signoff/mavote.toml
@@ -69,7 +70,8 @@ proc run {what args} {
 proc remove_views {cell} {
     global root
     foreach path [list build/gds/$cell.gds build/gds/$cell.gds.part \
-                      build/lef/$cell.lef build/lef/$cell.lef.part.lef] {
+                      build/lef/$cell.lef build/lef/$cell.lef.part.lef \
+                      build/lef/$cell.lef.part] {
         file delete -force [file join $root $path]
     }
 }
@@ -195,6 +197,12 @@ proc command_char {arguments} {
     run "char" tclsh [file join $root scripts char.tcl] {*}$arguments
 }
 
+# scripts/block.tcl reads and checks its own arguments.
+proc command_block {arguments} {
+    global root
+    run "block" tclsh [file join $root scripts block.tcl] {*}$arguments
+}
+
 proc command_verilog {arguments} {
     if {[llength $arguments] != 1} {
         fail "usage: verilog CELL"
@@ -218,11 +226,12 @@ switch -- $command {
     check   { command_check $arguments }
     char    { command_char $arguments }
     verilog { command_verilog $arguments }
-    upset - block {
+    block   { command_block $arguments }
+    upset {
         fail "'$command' is not built yet (see signoff/pending)"
     }
     default {
-        fail "unknown command '$command' (draw, views, check, char, verilog)"
+        fail "unknown command '$command' (draw, views, check, char, verilog, block)"
     }
 }
 } message options]
