@@ -28,7 +28,23 @@ set status [catch {
 
     # LEF, with every unlabelled metal as obstruction
     lef write $lef.part.lef
-    file rename -force $lef.part.lef $lef
+
+    # Magic writes no cut layers, so the GDS's Via1 and Via2 cuts are
+    # added to the pins and OBS before the LEF takes its name.
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    } else {
+        set python python3
+    }
+    if {[catch {
+        exec {*}$python [file join $root scripts lef_cuts.py] --cell $cell \
+            --gds $gds --lef $lef.part.lef --output $lef.part
+    } output]} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        error [string trim $output]
+    }
+    file delete $lef.part.lef
+    file rename -force $lef.part $lef
 } message]
 if {$status} {
     puts stderr "magic_views: $message"
