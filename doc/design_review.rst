@@ -59,14 +59,20 @@ that will cover it is named and the item stands in ``signoff/pending``.
        on the undefined mav_cbff_1.
      - high
      - Liberty goes into ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
-       ADDITIONAL_FAST_LIBS, with CORNERS = slow fast.
-     - Not built. The frame block build is a pending row.
+       ADDITIONAL_FAST_LIBS. The CI block is timed with CORNERS = slow
+       typ (finding R22).
+     - block/config.mk, and the block build of ``make`` in CI, which
+       synthesises 24 mav_cbff_1 (tests/block.test, count-mavote).
    * - R5
      - The resizer removes mav_gfilt_1, whose function is a buffer.
      - high
-     - ``set_dont_touch`` on every mav\_ instance before placement and the
-       mav\_ cells in DONT_USE_CELLS.
-     - Not built. The block's cell-count test is a pending row.
+     - The mav\_ cells in DONT_USE_CELLS. The dont_touch of the first fix
+       is dropped for clocked cells (finding R14), and mav_gfilt_1 will be
+       kept by flow settings or by dont_touch after global connection.
+     - tests/block.test: count-mavote and count-stages hold the count of
+       each library cell in the database of every stage equal to the
+       RTL's. mav_gfilt_1 is not drawn yet (pending row
+       plan:block:frame).
    * - R6
      - A probe at a point where the output never switches stopped the
        corner, while treating no crossing as late would write a setup for
@@ -92,8 +98,9 @@ that will cover it is named and the item stands in ``signoff/pending``.
      - medium
      - frame_start loads a non-zero seed, and a gate-level simulation of
        the routed netlist is compared with a reference stream.
-     - Not built. The frame block and its gate-level test are pending
-       rows.
+     - tests/block_sim.test: the routed block and its baseline from X and
+       from all-zero against the testbench's own scrambler and counter,
+       and the lock-up from all-zero with no frame_start.
    * - R9
      - A fault whose build runs the characteriser crashes on a cell that
        no longer switches, and a crash is no catch.
@@ -201,9 +208,10 @@ yet built.
      - high
      - Wiring inside a cell on GatPoly and Metal1. A cut that remains is
        written into the LEF, in the pin's PORT or in OBS.
-     - Not built. The routed check of the frame block (pending rows
-       mavote:routed and plan:block:frame) and the LEF with cut layers
-       (pending row plan:lef:cut_layers).
+     - scripts/lef_cuts.py writes every Via1 and Via2 cut into the LEF
+       (tests/lef.test), and signoff's routed check runs the kit's DRC
+       and LVS on the frame block in CI. The Metal1 wiring waits for the
+       redrawn cell (pending row plan:layout:density).
    * - R14
      - ``set_dont_touch`` on the flip-flops before placement leaves VDD
        and VSS open (ODB-0383) and stops clock tree synthesis
@@ -211,8 +219,9 @@ yet built.
      - high
      - No dont_touch on clocked cells. Each flip-flop is kept because it
        is alone in its equivalence class.
-     - Not built. The block's cell-count test (pending row
-       plan:block:frame).
+     - block/config.mk sets no dont_touch. tests/block.test: count-mavote
+       and count-stages find 24 mav_cbff_1 from synthesis to the final
+       database.
    * - R15
      - The clock toggle filed the first window of the Q = 1 instance as
        a fall although the clock rises first in both instances. The
@@ -247,8 +256,8 @@ yet built.
      - Sizing against the kit in the comparison environment, with the
        aims of the plan.
      - Not built. The comparison rows at both CI corners (pending row
-       plan:study:kit_comparison) and the block's hold slack at typ and
-       slow (pending row plan:block:frame).
+       plan:study:kit_comparison). The block's hold slack at typ and slow
+       is printed by ``tclsh mavote.tcl block`` in CI.
    * - R18
      - Removing the cross-coupled load M2 from both views passes every
        check, and the charge that flips the cell falls from 25 to 30 fC
@@ -312,8 +321,9 @@ Section 3.
      - high
      - The CI block is timed at typ and slow. Hold at fast_1p32V_m40C is
        a ``make corners`` block run.
-     - Not built. Pending rows plan:block:frame and
-       plan:command:corners.
+     - block/config.mk (CORNERS = slow typ) and tests/block.test, whose
+       figures tests read the setup and hold slack of both corners. The
+       fast-corner hold run is pending (row plan:command:corners).
    * - R23
      - A resize for speed and lighter pins can weaken the latch with
        every check passing, because no critical-charge row exists.

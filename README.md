@@ -2,7 +2,7 @@
 
 mavote is a standard-cell library for IHP SG13G2 whose purpose is a register that survives a single upset without giving up clock rate. Its storage element is the single-ended conditional-bridging sense-amplifier flip-flop (CBFF-S) of "Low-Power High-Speed Sense-Amplifier-Based Flip-Flops With Conditional Bridging" (Section III.B), sized for 1.2 V sg13_lv devices. Three CBFF-S cores and a majority voter will form the double-height cell mav_tmrdff_1.
 
-Every cell is drawn as a Magic layout on the template of the kit's sg13g2_stdcell cells and abuts them. Tcl scripts run Magic, ngspice and OpenROAD to turn each layout into its views (GDS, extracted netlist, LEF, Liberty and Verilog).
+Every cell is drawn as a Magic layout on the template of the kit's sg13g2_stdcell cells and abuts them. Tcl scripts run Magic, ngspice and OpenROAD to turn each layout into its views (GDS, extracted netlist, LEF, Liberty and Verilog). A frame block (a 16-bit scrambler and an 8-bit frame counter) is placed and routed with the library's flip-flops as its registers, beside a baseline built from sg13g2_dfrbp_1.
 
 ## 1 Set-up
 
@@ -10,7 +10,7 @@ Two commands do all the work on a machine that has the tools below.
 
 | Command | What it does |
 |---|---|
-| `make` | layout views of every cell (GDS, LEF and the extracted netlist), characterisation at both CI corners side by side, then Verilog with specify |
+| `make` | layout views of every cell (GDS, LEF and the extracted netlist), characterisation at both CI corners side by side, Verilog with specify, then the frame block and its baseline |
 | `make test` | `make`, the tcltest tests, then `signoff run signoff/mavote.toml` on the fresh build |
 
 `bash .ci/run` installs the missing Debian packages, then runs `make test`.
@@ -23,8 +23,9 @@ The project uses the tools as they are installed on this machine.
 |---|---|
 | Magic 8.3 with the kit's ihp-sg13g2 technology | drawing, GDS and LEF |
 | ngspice 45 with the kit's OSDI models (PSP 103) | benches and characterisation |
-| KLayout 0.30 and its Python module ($PYTHON_EXE) | template measurement |
-| OpenROAD and Yosys | the frame block (not built yet) |
+| KLayout 0.30 and its Python module ($PYTHON_EXE) | template measurement, cut layers of the LEF |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD and Yosys | the frame block |
+| Icarus Verilog | tests of the Verilog models and of the routed frame block |
 | Tcl 8.6 with tcllib | command line, characteriser and tests (tcltest) |
 | signoff | the project's sign-off |
 
@@ -43,6 +44,7 @@ The command line is `tclsh mavote.tcl`. Every command writes into `build/` and e
 | `views CELL` | the same, then characterisation of CELL at both CI corners and build/verilog/CELL.v |
 | `char --corner NAME [--jobs N] [CELL ...]` | characterises cells at one corner and writes build/lib/NAME/CELL.lib |
 | `verilog CELL` | writes build/verilog/CELL.v (function and specify) from the typical Liberty file |
+| `block [--baseline]` | places and routes the frame block (or its baseline) and writes build/block/mavote/ (or baseline/) with frame.odb, frame.gds, frame.v and the printed figures in frame.rpt |
 | `check CELL` | runs `signoff run signoff/mavote.toml --only drc,lvs,logic` and returns its verdict |
 
 Note that `check` judges every listed cell, because signoff cannot select one, so its best verdict is `SIGNOFF PARTIAL`.
@@ -58,6 +60,7 @@ Note that `check` judges every listed cell, because signoff cannot select one, s
 | template/ | the cell template measured from the kit's cells |
 | scripts/ | drawing (scripts/draw_cell.tcl and scripts/layout/plan.tcl), view and characterisation scripts |
 | bench/ | ngspice benches |
+| block/ | RTL of the frame block, its register choices and its flow set-up |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest tests, cases, fixtures and fault patches |
 | doc/ | datasheet and review table |
