@@ -6,6 +6,7 @@
 #        tclsh mavote.tcl check CELL
 #        tclsh mavote.tcl char --corner NAME [--jobs N] [CELL ...]
 #        tclsh mavote.tcl block [--baseline]
+#        tclsh mavote.tcl tracks [--positions] [LEF ...]
 
 set root   [file dirname [file normalize [info script]]]
 set config signoff/mavote.toml
@@ -227,11 +228,12 @@ switch -- $command {
     char    { command_char $arguments }
     verilog { command_verilog $arguments }
     block   { command_block $arguments }
+    tracks  { run "tracks" python3 [file join $root scripts free_tracks.py] {*}$arguments }
     upset {
         fail "'$command' is not built yet (see signoff/pending)"
     }
     default {
-        fail "unknown command '$command' (draw, views, check, char, verilog, block)"
+        fail "unknown command '$command' (draw, views, check, char, verilog, block, tracks)"
     }
 }
 } message options]

@@ -82,7 +82,7 @@ test unknown-command {an unknown command fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy frobnicate
-} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block)}}
+} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block, tracks)}}
 
 test unknown-cell {an unknown cell fails and names it} -setup {
     set copy [scratch_copy]
