@@ -245,8 +245,10 @@ yet built.
      - high
      - The kit's gate pitches (0.51 um contacted, 0.31 um uncontacted)
        and Metal1 wiring, at most 30 sites.
-     - Not built. The redrawn cell, signoff's area figure and a
-       free-track count of every LEF (pending row plan:layout:density).
+     - ``tclsh mavote.tcl tracks`` counts the free tracks of every LEF
+       (tests/tracks.test, whose tracks-library case is a listed miss
+       until the redraw). The redrawn cell and signoff's area figure
+       are pending (row plan:layout:density).
    * - R17
      - At typ in the comparison environment, CQ for a falling Q is
        277.7 ps against 190.6 ps for the kit, hold is 107 ps to 134 ps
