@@ -247,9 +247,9 @@ yet built.
        and Metal1 wiring, at most 30 sites.
      - ``tclsh mavote.tcl tracks`` counts the free tracks of every LEF
        (tests/tracks.test, whose tracks-library case is a listed miss
-       until the redraw). The spec row area_mav_cbff_1 holds signoff's
-       area figure to 30 sites. The redrawn cell is pending (rows
-       mavote:spec:area_mav_cbff_1 and plan:layout:density).
+       until the redraw). The spec row width_mav_cbff_1 holds signoff's
+       width figure to 30 sites. The redrawn cell is pending (rows
+       mavote:spec:width_mav_cbff_1 and plan:layout:density).
    * - R17
      - At typ in the comparison environment, CQ for a falling Q is
        277.7 ps against 190.6 ps for the kit, hold is 107 ps to 134 ps
