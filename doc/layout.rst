@@ -108,3 +108,57 @@ Its top edge, its side bands and its overhang past the sides differ from
 the kit's, and the template test of mav_cbff_1 is a listed miss for that
 reason. signoff's abutment check, which places the cell next to itself
 and to kit cells in every flip, passes on the same GDS.
+
+5 Redraw at the kit's density
+=============================
+
+mav_cbff_1 must be redrawn at no more than 30 sites, wired on GatPoly and
+Metal1, with at least 75% of the inner Metal2 tracks free (pending rows
+mavote:spec:width_mav_cbff_1 and plan:layout:density). The redraw is
+not drawn yet. Test cells painted in Magic with the kit's magicrc and
+read against the kit's rule deck gave the vertical plan below, which
+holds for any placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Item
+     - Value (um)
+     - Set by
+   * - n gate diffusion, bottom
+     - 0.48
+     - nFET to substrate tap (pSD.j)
+   * - p gate diffusion, top
+     - 3.23
+     - poly endcap 0.18 and Gat.d 0.07 to the n tap at 3.48
+   * - contacted gate pitch
+     - 0.51
+     - Gat.a, twice Cnt.f, Cnt.a
+   * - uncontacted gate pitch
+     - 0.31
+     - Gat.a, Gat.b
+   * - contact pitch across a 0.15 um gate
+     - 0.57
+     - Gat.d from the contacts' Activ
+   * - Metal1 channel lanes
+     - 0.97, 1.31, 1.675, 2.04, 2.38, 2.72
+     - contact Metal1 of 0.26 by 0.16 at the row edges, M1.b
+   * - pin landing
+     - 0.66 by 0.21
+     - every site offset over the 0.42 um Metal2 pitch
+
+Only the lane at 1.675 um takes a Via1 pad with other nets on both
+neighbouring lanes. A poly contact pad alone is below M1.d, so every pad
+joins a lane or is grown.
+
+The devices alone take 10.32 um (22 sites) when the gates of one net
+share a poly line. The wiring is the open problem. A channel model with
+one Metal1 lane for each net needs seven to nine lanes where the bridge
+devices sit, against six. With gate-only nets leaving the sense
+amplifier as a staircase of poly runs under the lanes, the sense
+amplifier alone (M4 to M9, 4.65 um) was painted clean in Magic's DRC with
+one Metal2 jumper. The bridge, slave and output devices have no routing
+yet that fits six lanes, and the best placement modelled still needs
+about six jumpers and seven lane conflicts. The estimated width of the
+whole cell is about 29 sites.
