@@ -162,3 +162,16 @@ one Metal2 jumper. The bridge, slave and output devices have no routing
 yet that fits six lanes, and the best placement modelled still needs
 about six jumpers and seven lane conflicts. The estimated width of the
 whole cell is about 29 sites.
+
+GatPoly can also run horizontally in the channel, under the Metal1
+lanes, on five tracks at 1.255, 1.565, 1.875, 2.185 and 2.495 um (the
+0.31 um poly pitch). A track is usable over a column only where it keeps
+Gat.d to the Activ of that column and its neighbours, so the lowest needs
+n devices of 0.64 um or less and the highest p devices of 0.60 um or
+less. A grid router over the six lanes, the five poly tracks and the
+contact rows left conflicts in every placement tried at 30 sites, in
+three places: the precharge devices over the sense amplifier, the
+entry of the data inverter and bridge, and the slave latch. Jumpers
+must also sit on the 0.42 um grid of the Metal2 tracks, because an
+off-grid jumper closes two tracks, and seven off-grid jumpers would
+leave 59% of the tracks free.
