@@ -11,6 +11,8 @@ import re
 import sys
 from fractions import Fraction
 
+from tech_lef import KitError, layer_blocks, layer_type, read_text
+
 KIT         = "ihp-sg13g2"
 TECH_LEF    = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 KIT_LEF     = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
@@ -20,16 +22,8 @@ LAYERS      = ("Metal2", "Metal3")
 NUMBER      = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-class TrackError(Exception):
+class TrackError(KitError):
     pass
-
-
-def read_text(path, what):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise TrackError(f"cannot read {what} {path}: {error.strerror}")
 
 
 def value(text, where):
@@ -48,30 +42,6 @@ def show(number):
 # ------------------------------------------------------------------
 # Technology LEF
 # ------------------------------------------------------------------
-def tech_blocks(path):
-    """Statements of every LAYER block, in the file's order."""
-    blocks = []
-    name = None
-    body = []
-    for line in read_text(path, "technology LEF").splitlines():
-        line = line.split("#", 1)[0]
-        words = line.split()
-        if name is None:
-            if len(words) == 2 and words[0] == "LAYER":
-                name = words[1]
-                body = []
-            continue
-        if words == ["END", name]:
-            statements = [text.split() for text in " ".join(body).split(";")]
-            blocks.append((name, [words for words in statements if words]))
-            name = None
-        else:
-            body.append(line)
-    if name is not None:
-        raise TrackError(f"{path} ends inside LAYER {name}")
-    return blocks
-
-
 def spacing_table(words, where):
     """SPACINGTABLE PARALLELRUNLENGTH as run lengths, widths and rows."""
     if words[1:2] != ["PARALLELRUNLENGTH"]:
@@ -101,10 +71,10 @@ def read_tech(path):
     routing = {}
     cuts = {}
     order = []
-    for name, statements in tech_blocks(path):
+    for name, statements in layer_blocks(path):
         where = f"{path} LAYER {name}"
-        kind = [words[1] for words in statements if words[0] == "TYPE" and len(words) == 2]
-        if kind[:1] == ["ROUTING"]:
+        kind = layer_type(statements)
+        if kind == "ROUTING":
             layer = {"direction": None, "width": None, "spacing": [], "table": None}
             for words in statements:
                 if words[0] == "DIRECTION" and len(words) == 2:
@@ -117,7 +87,7 @@ def read_tech(path):
                     layer["table"] = spacing_table(words, where)
             routing[name] = layer
             order.append(name)
-        elif kind[:1] == ["CUT"]:
+        elif kind == "CUT":
             enclosure = {"ABOVE": [], "BELOW": []}
             for words in statements:
                 if words[0] != "ENCLOSURE":
@@ -399,7 +369,7 @@ def main():
             if cell not in [row[0] for row in rows]:
                 paths = [path for path, cells in sources if cell in cells]
                 raise TrackError(f"no MACRO {cell} in {', '.join(paths)}")
-    except TrackError as error:
+    except KitError as error:
         print(f"free_tracks: {error}", file=sys.stderr)
         return 1
 

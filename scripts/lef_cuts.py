@@ -13,6 +13,8 @@ from decimal import Decimal, InvalidOperation
 
 import klayout.db as db
 
+from tech_lef import KitError, layer_blocks, layer_type, read_text
+
 CUT_LAYERS = ("Via1", "Via2")
 KIT        = "ihp-sg13g2"
 LAYER_MAP  = ("libs.tech", "klayout", "tech", "sg13g2.map")
@@ -20,35 +22,16 @@ TECH_LEF   = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 DIGITS     = 3        # decimals of Magic's LEF coordinates
 
 
-class CutError(Exception):
+class CutError(KitError):
     pass
 
 
 # ------------------------------------------------------------------
 # Kit
 # ------------------------------------------------------------------
-def read_text(path, what):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise CutError(f"cannot read {what} {path}: {error.strerror}")
-
-
 def tech_layers(path):
-    """Routing and cut layers of the technology LEF, bottom first."""
-    layers = []
-    name = None
-    for line in read_text(path, "technology LEF").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == "LAYER":
-            name = words[1]
-            layers.append([name, None])
-        elif name and words[:1] == ["TYPE"] and len(words) >= 2:
-            layers[-1][1] = words[1].rstrip(";")
-        elif name and words == ["END", name]:
-            name = None
-    return layers
+    """Layers of the technology LEF with their types, bottom first."""
+    return [[name, layer_type(statements)] for name, statements in layer_blocks(path)]
 
 
 def cut_neighbours(layers, cut, path):
@@ -336,7 +319,7 @@ def main():
         dbu = Decimal(repr(dbu))
         lines, blocks, macro_end = parse_lef(arguments.lef, arguments.cell, dbu)
         text = merge(arguments.lef, lines, blocks, macro_end, cuts, order, boxes, dbu)
-    except CutError as error:
+    except KitError as error:
         print(f"lef_cuts: {error}", file=sys.stderr)
         return 1
 
