@@ -175,3 +175,69 @@ entry of the data inverter and bridge, and the slave latch. Jumpers
 must also sit on the 0.42 um grid of the Metal2 tracks, because an
 off-grid jumper closes two tracks, and seven off-grid jumpers would
 leave 59% of the tracks free.
+
+
+5.1 Exact routing of the channel model
+--------------------------------------
+
+scripts/layout/route.py routes a column placement exactly. Its grid has
+Metal1 on the six lanes and the two contact levels, GatPoly on the gate
+lines and on horizontal runs at every level that clears the Activ, poly
+contacts in any column, and vertical Metal2 jumpers with a Via1 pad at
+each end. A Via1 pad on a contact is set towards the rail, so that it
+leaves the next lane free. The spacing rules are kept as pairs of grid
+nodes that two nets may not hold together (``route.py clash`` prints
+the verdict for two nodes). Some pairs are barred for one net too,
+because the two shapes would stand apart without joining (two Via1 pads,
+two Metal2 columns, two poly contacts in neighbouring columns, a Via1
+pad beside its own lane in the next column). A gate line whose n and p
+gates are one net is reserved whole. A window of columns is written as
+a SAT problem, one flow for each sink of each net, and solved by
+yices-sat or CaDiCaL. The number of Metal2 tracks (0.42 um pitch) that
+the jumpers may close is a bound of the problem, a track being closed by
+a jumper whose centre is nearer than 0.41 um. ``route.py improve``
+routes windows again with everything outside kept, one track fewer each
+time, and ``route.py shapes`` gives the shapes and pin landings that
+Magic paints.
+
+layout/study/mav_cbff_1.cols is a placement of 54 columns (30 sites)
+with no p device in the first or last two columns, and
+layout/study/mav_cbff_1.routes its routes, written by these commands, with P for the placement (CaDiCaL on this
+machine, under 15 minutes in all):
+
+.. code-block:: none
+
+   route.py solve P --tracks 16 --margin 2 --solver cadical --out a.json
+   route.py improve P a.json --sweep 10 --solver cadical --out b.json
+   route.py improve P b.json --sweep 26 --solver cadical --out c.json
+   route.py solve P --first 26 --last 50 --tracks 7 --pins CLK --around c.json \
+       --solver cadical --out layout/study/mav_cbff_1.routes
+
+The improving steps took the closed tracks from 15 to 11, and the last
+step reroutes columns 26 to 50 so that CLK, which was all GatPoly, gets
+a Metal1 landing on a track, at the cost of two tracks. The routes were
+painted in Magic through draw_cell.tcl in a copy of the project and
+checked there with ``signoff run --only drc,lvs,pex,lef,abutment,original``
+and ``tclsh mavote.tcl tracks``.
+
+==========================  ==========================================
+Figure                      Routed study cell
+==========================  ==========================================
+Width                       30 sites, 14.40 um (54.43 um2)
+Magic DRC                   no errors
+signoff drc, lvs, pex, lef  pass
+signoff abutment, original  pass
+Metal2 tracks free          21 of 34 (62%), against at least 75%
+Metal3 in the LEF           none, 7 of 7 tracks free
+Jumpers                     9, closing tracks 1, 4 to 6, 15 to 19,
+                            22 and 25 to 27
+==========================  ==========================================
+
+An earlier placement with p devices in the first and last columns failed
+the abutment check (pSD.b), because the pSD that Magic grows around a
+p device near a side is stepped against a neighbour's pSD band. In this
+model the sense amplifier with its precharge devices needs at least two
+jumpers, and every routing of the cell found with this model closed 10
+tracks or more, so the free-track figure is not met. The study cell has not been
+characterised, and the committed mav_cbff_1 is still the 43-column
+drawing of Section 3.

@@ -27,6 +27,8 @@ The project uses the tools as they are installed on this machine.
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD and Yosys | the frame block |
 | Icarus Verilog | tests of the Verilog models and of the routed frame block |
 | Tcl 8.6 with tcllib | command line, characteriser and tests (tcltest) |
+| Yices 2 (`yices-sat`) | exact channel routing of a placement (scripts/layout/route.py) |
+| python-sat from PyPI (optional) | CaDiCaL for `route.py --solver cadical`, about 2.5 times faster than yices-sat on the cell's windows |
 | signoff | the project's sign-off |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
