@@ -116,7 +116,11 @@ proc views_layout {cell} {
 proc draw_layout {cell} {
     global root env
     require_listed $cell
-    if {![file exists [file join $root layout $cell.tcl]]} {
+    set routed [file exists [file join $root layout $cell.cols]]
+    if {$routed && ![file exists [file join $root layout $cell.routes]]} {
+        fail "$cell: missing layout/$cell.routes"
+    }
+    if {!$routed && ![file exists [file join $root layout $cell.tcl]]} {
         fail "$cell: missing layout/$cell.tcl"
     }
     require_tools magic

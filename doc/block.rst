@@ -60,24 +60,31 @@ written in the testbench.
 3 Results
 =========
 
-The figures below were printed by ``tclsh mavote.tcl block`` and
-``block --baseline`` in ``bash .ci/run`` of commit e7fc40b on 8 cores.
-The slow period is the clock period less the worst setup slack between
-registers at slow_1p08V_125C, because the port delays are fixed at 1 ns
-and would otherwise set it. The slack columns cover every path.
+The mav_cbff_1 figures below were printed by ``tclsh mavote.tcl block``
+on 8 cores with the 30-site mav_cbff_1, in the working tree of the
+redraw's commit. The sg13g2_dfrbp_1 figures were printed by ``block
+--baseline`` in ``bash .ci/run`` of commit e7fc40b, because the
+baseline block does not use mav_cbff_1. The slow period is the clock
+period less the worst setup slack between registers at
+slow_1p08V_125C, because the port delays are fixed at 1 ns and would
+otherwise set it. The slack columns cover every path.
 
 =====================  =============  ===============
 Figure                 mav_cbff_1     sg13g2_dfrbp_1
 =====================  =============  ===============
-Slow period            1.650 ns       1.664 ns
-Setup slack, typ       2.788 ns       2.778 ns
-Hold slack, typ        0.078 ns       0.281 ns
-Setup slack, slow      2.660 ns       2.643 ns
-Hold slack, slow       0.127 ns       0.445 ns
-Core area              4931.5 um2     3803.0 um2
+Slow period            1.494 ns       1.664 ns
+Setup slack, typ       2.792 ns       2.778 ns
+Hold slack, typ        0.043 ns       0.281 ns
+Setup slack, slow      2.667 ns       2.643 ns
+Hold slack, slow       0.063 ns       0.445 ns
+Core area              3832.0 um2     3803.0 um2
 =====================  =============  ===============
 
-The core area follows the 43-site mav_cbff_1 (pending row
-plan:layout:density), and the smaller hold slack follows its positive
-hold time of about 110 ps. The signoff run of the same CI run passed the
-routed check (DRC clean, LVS matched).
+The core area is within 1% of the kit's since the redraw (4931.5 um2
+with the 43-site cell), and the smaller hold slack follows the cell's
+positive hold time of 72 ps to 125 ps at typ. Its hold for rising D
+(125 ps) exceeds its CQ for rising Q (92 ps) at the Liberty's first grid
+point, so one flip-flop fed straight from another relies on the hold
+buffers that the flow inserts. tests/block_sim.test simulates without
+SDF, where those buffers add no delay, and its frame cases fail the
+testbench's hold check (listed misses).

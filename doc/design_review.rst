@@ -245,11 +245,13 @@ yet built.
      - high
      - The kit's gate pitches (0.51 um contacted, 0.31 um uncontacted)
        and Metal1 wiring, at most 30 sites.
-     - ``tclsh mavote.tcl tracks`` counts the free tracks of every LEF
-       (tests/tracks.test, whose tracks-library case is a listed miss
-       until the redraw). The spec row width_mav_cbff_1 holds signoff's
-       width figure to 30 sites. The redrawn cell is pending (rows
-       mavote:spec:width_mav_cbff_1 and plan:layout:density).
+     - mav_cbff_1 is redrawn at 30 sites from routes of
+       scripts/layout/route.py (tests/route.test holds its spacing rules
+       on both sides of each limit), and the spec row width_mav_cbff_1
+       holds signoff's width figure to 30 sites. ``tclsh mavote.tcl
+       tracks`` counts 21 of 34 inner Metal2 tracks free (62%), so the
+       75% figure is pending (plan:layout:density) and the
+       tracks-library case of tests/tracks.test stays a listed miss.
    * - R17
      - At typ in the comparison environment, CQ for a falling Q is
        277.7 ps against 190.6 ps for the kit, hold is 107 ps to 134 ps

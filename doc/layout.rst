@@ -9,23 +9,18 @@ mavote cell layouts
 1 Drawing method
 ================
 
-The transistor placement of each cell is written in layout/CELL.tcl as
-strips of diffusion on columns 0.48 um apart, and
-``tclsh mavote.tcl draw CELL`` turns the placement into mag/CELL.mag. The drawing script (scripts/draw_cell.tcl,
-with the geometry in scripts/layout/plan.tcl) paints the rails, taps,
-NWell, diffusion, gates and contacts, and routes every net. The
-committed .mag is the script's output, and a test holds the two equal.
+mav_cbff_1 is drawn from a column placement (layout/mav_cbff_1.cols)
+and its routes (layout/mav_cbff_1.routes), which scripts/layout/route.py
+found as described in Section 5.1. ``tclsh mavote.tcl draw CELL`` runs
+scripts/draw_cell.tcl in Magic, which takes the shapes and pin landings
+from ``route.py shapes`` and paints them. A cell given instead as a
+column plan in layout/CELL.tcl is drawn by scripts/layout/plan.tcl, the
+method of the earlier 43-column drawing (Section 3.1), which no library
+cell uses now. The committed .mag is the script's output, and a test
+holds the two equal.
 
-Contacts sit on odd columns and gates on even ones. Each column carries
-one vertical Metal1 lane, and each net that reaches two or more columns
-runs on one horizontal track. The tracks lie at y = 0.52 um to 3.04 um,
-0.42 um apart, on Metal2, or on Metal3 with a stacked Via1 and Via2 at
-each column. The track of each net is found by a depth-first search that
-keeps 0.18 um between the Metal1 of two nets in one column and a free
-column between two nets on one track.
-
-2 Vertical plan
-===============
+2 Vertical plan of the column plans
+==================================
 
 The rows and rails take the following y values. The n row starts at
 0.48 um because Magic's rule set keeps an nFET 0.33 um from the
@@ -51,53 +46,42 @@ stays clear of a neighbour's pSD.
 3 mav_cbff_1
 ============
 
-mav_cbff_1 is 43 columns wide, 20.64 um by 3.78 um (78.02 um2, signoff
-run of the drawn cell), against 13.92 um for sg13g2_dfrbp_1. M9 is drawn
-as two 0.50 um fingers. The contact of node A between M16 and M20 is cut
-only over its lowest 0.30 um, so that the D contact above it can reach
-the D track.
+mav_cbff_1 is 54 columns, 30 sites, 14.40 um by 3.78 um (54.43 um2), the
+size of the kit's sg13g2_dfrbp_1 plus one site. Columns are 0.255 um
+apart (0.285 um beside the 0.15 um gate of M4), and contacted gates sit
+0.51 um apart. No p device sits in the first or last two columns. The
+wiring is GatPoly and Metal1, with nine vertical Metal2 jumpers and no
+Metal3. The pins D, CLK and Q each have a Metal1 landing of 0.29 um by
+0.21 um that a Metal2 track crosses. ``tclsh mavote.tcl tracks`` counts
+21 of the 34 inner Metal2 tracks free (62%), against 33 of 33 for
+sg13g2_dfrbp_1.
 
-The columns are listed below from the left. C is a contact, G a gate,
-and N1 and N2 are shared diffusion without a contact.
+The placement is listed below from the left, as in layout/mav_cbff_1.cols.
+C is a contact, G a gate, X a spare column, and N1 and N2 are shared
+diffusion with no contact.
 
-=======  =========================================  ============================================
-Columns  n row                                      p row
-=======  =========================================  ============================================
-1-13     C RB, G SB (M6), C Y, G DB (M8), C Z,      5-13: C SB, G CLK (M0), C VDD, G CLK (M1),
-         G CLK (M9a), C VSS, G CLK (M9b), C Z,      C RB, G SB (M3), C VDD, G RB (M2), C SB
-         G D (M7), C X, G RB (M5), C SB
-15-17    C X, G CBG (M4), C Y
-19-37    C DB, G D (MI0N), C VSS, G SB (M13), N1,   19-21: C DB, G D (MI0P), C VDD
-         G DB (M12), C CBG, G D (M16), C A,         23-27: C DB, G SB (M15), C CBG, G RB (M11),
-         G D (M20), N2, G CLK (M19), C QN,          C D
-         G QI (M23), C A, G RB (M21), C VSS,        31-37: C SB, G QI (M22), C QN, G RB (M18),
-         G QN (MI1N), C QI                          C VDD, G QN (MI1P), C QI
-39-41    C VSS, G QN (MI2N), C Q                    C VDD, G QN (MI2P), C Q
-=======  =========================================  ============================================
+=======  ===============================================  ==============================================
+Columns  n row                                            p row
+=======  ===============================================  ==============================================
+0-6      C SB, G RB (M5), C X, G CBG (M4), C Y,           2-6: C SB, G RB (M2), C VDD, G SB (M3), C RB
+         G SB (M6), C RB
+7-17     X, X, C Y, G DB (M8), C Z, G CLK (M9a), C VSS,   11-15: C SB, G CLK (M0), C VDD, G CLK (M1),
+         G CLK (M9b), C Z, G D (M7), C X                  C RB
+18-27    five X, C DB, X, G D (MI0N), X, C VSS            23-27: C VDD, G D (MI0P), C DB
+28-38    X, X, G SB (M13), N1, G DB (M12), C CBG, X,      30-33: G SB (M15), C CBG, G RB (M11), C D;
+         G D (M16), C A, G D (M20), N2                    38: C VDD
+39-53    X, G CLK (M19), C QN, G QI (M23), C A, X,        40-52: G RB (M18), C QN, G QI (M22), C SB,
+         G RB (M21), C VSS, G QN (MI1N), C QI, X,         C VDD (46), G QN (MI1P), C QI, C VDD (50),
+         C VSS, G QN (MI2N), C Q, X                       G QN (MI2P), C Q
+=======  ===============================================  ==============================================
 
-The nets take the tracks below (plan::build on layout/mav_cbff_1.tcl).
+3.1 Earlier drawing
+-------------------
 
-=====  =======  =========
-Net    Layer    y (um)
-=====  =======  =========
-A      Metal2   0.52
-X      Metal2   0.52
-Z      Metal2   0.52
-Y      Metal3   0.52
-DB     Metal2   0.94
-QI     Metal2   0.94
-D      Metal2   1.36
-CBG    Metal2   1.78
-QN     Metal2   1.78
-RB     Metal2   2.20
-SB     Metal2   2.62
-CLK    Metal2   3.04
-=====  =======  =========
-
-The pins D, CLK and Q are labelled on Metal1 over a point of the
-0.48 um by 0.42 um pin grid. The LEF that Magic writes lists the whole
-net of each pin and every other metal as an obstruction, so Metal2 and
-Metal3 over most of the cell are blocked to a router.
+Before the redraw, mav_cbff_1 was 43 columns of 0.48 um (20.64 um,
+78.02 um2), with every net on a horizontal Metal2 or Metal3 track, and
+left 3 of its 49 inner Metal2 tracks free. Its plan is kept as a test
+case of plan.tcl (tests/cases/plan_mav_cbff_1.tcl).
 
 4 Deviations from the template
 ==============================
@@ -112,12 +96,12 @@ and to kit cells in every flip, passes on the same GDS.
 5 Redraw at the kit's density
 =============================
 
-mav_cbff_1 must be redrawn at no more than 30 sites, wired on GatPoly and
-Metal1, with at least 75% of the inner Metal2 tracks free (pending rows
-mavote:spec:width_mav_cbff_1 and plan:layout:density). The redraw is
-not drawn yet. Test cells painted in Magic with the kit's magicrc and
-read against the kit's rule deck gave the vertical plan below, which
-holds for any placement.
+mav_cbff_1 had to be redrawn at no more than 30 sites, wired on GatPoly
+and Metal1, with at least 75% of the inner Metal2 tracks free. The width
+is met and the free tracks are not (pending row plan:layout:density).
+Test cells painted in Magic with the kit's magicrc and read against the
+kit's rule deck gave the vertical plan below, which holds for any
+placement.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +184,8 @@ routes windows again with everything outside kept, one track fewer each
 time, and ``route.py shapes`` gives the shapes and pin landings that
 Magic paints.
 
-layout/study/mav_cbff_1.cols is a placement of 54 columns (30 sites)
-with no p device in the first or last two columns, and
-layout/study/mav_cbff_1.routes its routes, written by these commands, with P for the placement (CaDiCaL on this
+layout/mav_cbff_1.cols is the placement of Section 3, and
+layout/mav_cbff_1.routes its routes, written by these commands, with P for the placement (CaDiCaL on this
 machine, under 15 minutes in all):
 
 .. code-block:: none
@@ -211,17 +194,16 @@ machine, under 15 minutes in all):
    route.py improve P a.json --sweep 10 --solver cadical --out b.json
    route.py improve P b.json --sweep 26 --solver cadical --out c.json
    route.py solve P --first 26 --last 50 --tracks 7 --pins CLK --around c.json \
-       --solver cadical --out layout/study/mav_cbff_1.routes
+       --solver cadical --out layout/mav_cbff_1.routes
 
 The improving steps took the closed tracks from 15 to 11, and the last
 step reroutes columns 26 to 50 so that CLK, which was all GatPoly, gets
-a Metal1 landing on a track, at the cost of two tracks. The routes were
-painted in Magic through draw_cell.tcl in a copy of the project and
-checked there with ``signoff run --only drc,lvs,pex,lef,abutment,original``
-and ``tclsh mavote.tcl tracks``.
+a Metal1 landing on a track, at the cost of two tracks. The cell drawn
+from them passes signoff's drc, lvs, pex, lef, abutment and original
+checks (``signoff run --only drc,lvs,pex,lef,abutment,original``).
 
 ==========================  ==========================================
-Figure                      Routed study cell
+Figure                      mav_cbff_1
 ==========================  ==========================================
 Width                       30 sites, 14.40 um (54.43 um2)
 Magic DRC                   no errors
@@ -238,6 +220,4 @@ the abutment check (pSD.b), because the pSD that Magic grows around a
 p device near a side is stepped against a neighbour's pSD band. In this
 model the sense amplifier with its precharge devices needs at least two
 jumpers, and every routing of the cell found with this model closed 10
-tracks or more, so the free-track figure is not met. The study cell has not been
-characterised, and the committed mav_cbff_1 is still the 43-column
-drawing of Section 3.
+tracks or more, so the free-track figure is not met.

@@ -1,233 +1,253 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797964368
+timestamp 1798004616
 << nwell >>
-rect -48 350 4176 834
+rect -48 350 2928 834
 << nmos >>
-rect 179 96 205 224
-rect 371 96 397 224
-rect 563 96 589 196
-rect 755 96 781 196
-rect 947 96 973 224
-rect 1139 96 1165 224
-rect 1523 96 1549 126
-rect 1907 96 1933 156
-rect 2099 96 2125 156
-rect 2291 96 2317 156
-rect 2483 96 2509 156
-rect 2675 96 2701 224
-rect 2867 96 2893 224
-rect 3059 96 3085 156
-rect 3251 96 3277 224
-rect 3443 96 3469 156
-rect 3827 96 3853 244
+rect 90 96 116 224
+rect 198 96 224 126
+rect 306 96 332 224
+rect 561 96 587 224
+rect 663 96 689 196
+rect 765 96 791 196
+rect 867 96 893 224
+rect 1326 96 1352 156
+rect 1581 96 1607 156
+rect 1683 96 1709 156
+rect 1836 96 1862 156
+rect 1938 96 1964 224
+rect 2091 96 2117 224
+rect 2193 96 2219 156
+rect 2346 96 2372 224
+rect 2448 96 2474 156
+rect 2652 96 2678 244
 << pmos >>
-rect 563 412 589 512
-rect 755 412 781 512
-rect 947 412 973 496
-rect 1139 412 1165 496
-rect 1907 412 1933 496
-rect 2291 412 2317 472
-rect 2483 412 2509 472
-rect 3059 412 3085 472
-rect 3251 412 3277 540
-rect 3443 412 3469 472
-rect 3827 412 3853 636
+rect 198 562 224 646
+rect 306 562 332 646
+rect 663 546 689 646
+rect 765 546 791 646
+rect 1326 562 1352 646
+rect 1581 586 1607 646
+rect 1683 586 1709 646
+rect 2091 518 2117 646
+rect 2193 586 2219 646
+rect 2448 586 2474 646
+rect 2652 422 2678 646
 << ndiff >>
-rect 66 210 179 224
-rect 66 110 80 210
-rect 112 110 179 210
-rect 66 96 179 110
-rect 205 210 371 224
-rect 205 110 272 210
-rect 304 110 371 210
-rect 205 96 371 110
-rect 397 210 510 224
-rect 397 110 464 210
-rect 496 196 510 210
-rect 834 210 947 224
-rect 834 196 848 210
-rect 496 110 563 196
-rect 397 96 563 110
-rect 589 182 755 196
-rect 589 110 656 182
-rect 688 110 755 182
-rect 589 96 755 110
-rect 781 110 848 196
-rect 880 110 947 210
-rect 781 96 947 110
-rect 973 210 1139 224
-rect 973 110 1040 210
-rect 1072 110 1139 210
-rect 973 96 1139 110
-rect 1165 210 1278 224
-rect 1165 110 1232 210
-rect 1264 110 1278 210
-rect 1165 96 1278 110
-rect 1410 142 1470 156
-rect 1410 110 1424 142
-rect 1456 126 1470 142
-rect 2562 156 2675 224
-rect 1602 142 1662 156
-rect 1602 126 1616 142
-rect 1456 110 1523 126
-rect 1410 96 1523 110
-rect 1549 110 1616 126
-rect 1648 110 1662 142
-rect 1549 96 1662 110
-rect 1794 142 1907 156
-rect 1794 110 1808 142
-rect 1840 110 1907 142
-rect 1794 96 1907 110
-rect 1933 142 2099 156
-rect 1933 110 2000 142
-rect 2032 110 2099 142
-rect 1933 96 2099 110
-rect 2125 96 2291 156
-rect 2317 142 2483 156
-rect 2317 110 2384 142
-rect 2416 110 2483 142
-rect 2317 96 2483 110
-rect 2509 142 2675 156
-rect 2509 110 2576 142
-rect 2608 110 2675 142
-rect 2509 96 2675 110
-rect 2701 96 2867 224
-rect 2893 210 3006 224
-rect 2893 110 2960 210
-rect 2992 156 3006 210
-rect 3138 210 3251 224
-rect 3138 156 3152 210
-rect 2992 110 3059 156
-rect 2893 96 3059 110
-rect 3085 110 3152 156
-rect 3184 110 3251 210
-rect 3085 96 3251 110
-rect 3277 210 3390 224
-rect 3277 110 3344 210
-rect 3376 156 3390 210
-rect 3714 230 3827 244
-rect 3376 110 3443 156
-rect 3277 96 3443 110
-rect 3469 142 3582 156
-rect 3469 110 3536 142
-rect 3568 110 3582 142
-rect 3469 96 3582 110
-rect 3714 110 3728 230
-rect 3760 110 3827 230
-rect 3714 96 3827 110
-rect 3853 230 3966 244
-rect 3853 110 3920 230
-rect 3952 110 3966 230
-rect 3853 96 3966 110
+rect 44 156 90 224
+rect 22 142 90 156
+rect 22 110 36 142
+rect 68 110 90 142
+rect 22 96 90 110
+rect 116 156 162 224
+rect 116 142 184 156
+rect 116 110 138 142
+rect 170 126 184 142
+rect 260 156 306 224
+rect 238 142 306 156
+rect 238 126 252 142
+rect 170 110 198 126
+rect 116 96 198 110
+rect 224 110 252 126
+rect 284 110 306 142
+rect 224 96 306 110
+rect 332 156 378 224
+rect 515 156 561 224
+rect 332 142 400 156
+rect 332 110 354 142
+rect 386 110 400 142
+rect 332 96 400 110
+rect 493 142 561 156
+rect 493 110 507 142
+rect 539 110 561 142
+rect 493 96 561 110
+rect 587 196 633 224
+rect 821 196 867 224
+rect 587 142 663 196
+rect 587 110 609 142
+rect 641 110 663 142
+rect 587 96 663 110
+rect 689 142 765 196
+rect 689 110 711 142
+rect 743 110 765 142
+rect 689 96 765 110
+rect 791 142 867 196
+rect 791 110 813 142
+rect 845 110 867 142
+rect 791 96 867 110
+rect 893 156 939 224
+rect 1892 156 1938 224
+rect 893 142 961 156
+rect 893 110 915 142
+rect 947 110 961 142
+rect 893 96 961 110
+rect 1207 142 1326 156
+rect 1207 110 1221 142
+rect 1253 110 1326 142
+rect 1207 96 1326 110
+rect 1352 142 1581 156
+rect 1352 110 1425 142
+rect 1457 110 1581 142
+rect 1352 96 1581 110
+rect 1607 96 1683 156
+rect 1709 142 1836 156
+rect 1709 110 1731 142
+rect 1763 110 1836 142
+rect 1709 96 1836 110
+rect 1862 142 1938 156
+rect 1862 110 1884 142
+rect 1916 110 1938 142
+rect 1862 96 1938 110
+rect 1964 96 2091 224
+rect 2117 156 2163 224
+rect 2257 156 2346 224
+rect 2117 142 2193 156
+rect 2117 110 2139 142
+rect 2171 110 2193 142
+rect 2117 96 2193 110
+rect 2219 142 2346 156
+rect 2219 110 2241 142
+rect 2273 110 2346 142
+rect 2219 96 2346 110
+rect 2372 156 2418 224
+rect 2606 156 2652 244
+rect 2372 142 2448 156
+rect 2372 110 2394 142
+rect 2426 110 2448 142
+rect 2372 96 2448 110
+rect 2474 142 2542 156
+rect 2474 110 2496 142
+rect 2528 110 2542 142
+rect 2474 96 2542 110
+rect 2584 142 2652 156
+rect 2584 110 2598 142
+rect 2630 110 2652 142
+rect 2584 96 2652 110
+rect 2678 156 2724 244
+rect 2678 142 2746 156
+rect 2678 110 2700 142
+rect 2732 110 2746 142
+rect 2678 96 2746 110
 << pdiff >>
-rect 3714 622 3827 636
-rect 450 498 563 512
-rect 450 426 464 498
-rect 496 426 563 498
-rect 450 412 563 426
-rect 589 498 755 512
-rect 589 426 656 498
-rect 688 426 755 498
-rect 589 412 755 426
-rect 781 498 894 512
-rect 781 426 848 498
-rect 880 496 894 498
-rect 3138 526 3251 540
-rect 880 426 947 496
-rect 781 412 947 426
-rect 973 482 1139 496
-rect 973 426 1040 482
-rect 1072 426 1139 482
-rect 973 412 1139 426
-rect 1165 482 1278 496
-rect 1165 426 1232 482
-rect 1264 426 1278 482
-rect 1165 412 1278 426
-rect 1794 482 1907 496
-rect 1794 426 1808 482
-rect 1840 426 1907 482
-rect 1794 412 1907 426
-rect 1933 482 2046 496
-rect 1933 426 2000 482
-rect 2032 426 2046 482
-rect 3138 472 3152 526
-rect 1933 412 2046 426
-rect 2178 458 2291 472
-rect 2178 426 2192 458
-rect 2224 426 2291 458
-rect 2178 412 2291 426
-rect 2317 458 2483 472
-rect 2317 426 2384 458
-rect 2416 426 2483 458
-rect 2317 412 2483 426
-rect 2509 458 2622 472
-rect 2509 426 2576 458
-rect 2608 426 2622 458
-rect 2509 412 2622 426
-rect 2946 458 3059 472
-rect 2946 426 2960 458
-rect 2992 426 3059 458
-rect 2946 412 3059 426
-rect 3085 426 3152 472
-rect 3184 426 3251 526
-rect 3085 412 3251 426
-rect 3277 526 3390 540
-rect 3277 426 3344 526
-rect 3376 472 3390 526
-rect 3376 426 3443 472
-rect 3277 412 3443 426
-rect 3469 458 3582 472
-rect 3469 426 3536 458
-rect 3568 426 3582 458
-rect 3469 412 3582 426
-rect 3714 426 3728 622
-rect 3760 426 3827 622
-rect 3714 412 3827 426
-rect 3853 622 3966 636
-rect 3853 426 3920 622
-rect 3952 426 3966 622
-rect 3853 412 3966 426
+rect 124 632 198 646
+rect 124 600 138 632
+rect 170 600 198 632
+rect 124 586 198 600
+rect 152 562 198 586
+rect 224 632 306 646
+rect 224 600 252 632
+rect 284 600 306 632
+rect 224 562 306 600
+rect 332 632 400 646
+rect 332 600 354 632
+rect 386 600 400 632
+rect 332 586 400 600
+rect 595 632 663 646
+rect 595 600 609 632
+rect 641 600 663 632
+rect 595 586 663 600
+rect 332 562 378 586
+rect 617 546 663 586
+rect 689 632 765 646
+rect 689 600 711 632
+rect 743 600 765 632
+rect 689 546 765 600
+rect 791 632 859 646
+rect 791 600 813 632
+rect 845 600 859 632
+rect 791 586 859 600
+rect 1207 632 1326 646
+rect 1207 600 1221 632
+rect 1253 600 1326 632
+rect 1207 586 1326 600
+rect 791 546 837 586
+rect 1237 562 1326 586
+rect 1352 632 1581 646
+rect 1352 600 1425 632
+rect 1457 600 1581 632
+rect 1352 586 1581 600
+rect 1607 632 1683 646
+rect 1607 600 1629 632
+rect 1661 600 1683 632
+rect 1607 586 1683 600
+rect 1709 632 1777 646
+rect 1709 600 1731 632
+rect 1763 600 1777 632
+rect 1709 586 1777 600
+rect 1972 632 2091 646
+rect 1972 600 1986 632
+rect 2018 600 2091 632
+rect 1972 586 2091 600
+rect 1352 562 1441 586
+rect 2002 518 2091 586
+rect 2117 632 2193 646
+rect 2117 600 2139 632
+rect 2171 600 2193 632
+rect 2117 586 2193 600
+rect 2219 632 2287 646
+rect 2219 600 2241 632
+rect 2273 600 2287 632
+rect 2219 586 2287 600
+rect 2380 632 2448 646
+rect 2380 600 2394 632
+rect 2426 600 2448 632
+rect 2380 586 2448 600
+rect 2474 632 2542 646
+rect 2474 600 2496 632
+rect 2528 600 2542 632
+rect 2474 586 2542 600
+rect 2584 632 2652 646
+rect 2584 600 2598 632
+rect 2630 600 2652 632
+rect 2584 586 2652 600
+rect 2117 518 2163 586
+rect 2606 422 2652 586
+rect 2678 632 2746 646
+rect 2678 600 2700 632
+rect 2732 600 2746 632
+rect 2678 586 2746 600
+rect 2678 422 2724 586
 << ndiffc >>
-rect 80 110 112 210
-rect 272 110 304 210
-rect 464 110 496 210
-rect 656 110 688 182
-rect 848 110 880 210
-rect 1040 110 1072 210
-rect 1232 110 1264 210
-rect 1424 110 1456 142
-rect 1616 110 1648 142
-rect 1808 110 1840 142
-rect 2000 110 2032 142
-rect 2384 110 2416 142
-rect 2576 110 2608 142
-rect 2960 110 2992 210
-rect 3152 110 3184 210
-rect 3344 110 3376 210
-rect 3536 110 3568 142
-rect 3728 110 3760 230
-rect 3920 110 3952 230
+rect 36 110 68 142
+rect 138 110 170 142
+rect 252 110 284 142
+rect 354 110 386 142
+rect 507 110 539 142
+rect 609 110 641 142
+rect 711 110 743 142
+rect 813 110 845 142
+rect 915 110 947 142
+rect 1221 110 1253 142
+rect 1425 110 1457 142
+rect 1731 110 1763 142
+rect 1884 110 1916 142
+rect 2139 110 2171 142
+rect 2241 110 2273 142
+rect 2394 110 2426 142
+rect 2496 110 2528 142
+rect 2598 110 2630 142
+rect 2700 110 2732 142
 << pdiffc >>
-rect 464 426 496 498
-rect 656 426 688 498
-rect 848 426 880 498
-rect 1040 426 1072 482
-rect 1232 426 1264 482
-rect 1808 426 1840 482
-rect 2000 426 2032 482
-rect 2192 426 2224 458
-rect 2384 426 2416 458
-rect 2576 426 2608 458
-rect 2960 426 2992 458
-rect 3152 426 3184 526
-rect 3344 426 3376 526
-rect 3536 426 3568 458
-rect 3728 426 3760 622
-rect 3920 426 3952 622
+rect 138 600 170 632
+rect 252 600 284 632
+rect 354 600 386 632
+rect 609 600 641 632
+rect 711 600 743 632
+rect 813 600 845 632
+rect 1221 600 1253 632
+rect 1425 600 1457 632
+rect 1629 600 1661 632
+rect 1731 600 1763 632
+rect 1986 600 2018 632
+rect 2139 600 2171 632
+rect 2241 600 2273 632
+rect 2394 600 2426 632
+rect 2496 600 2528 632
+rect 2598 600 2630 632
+rect 2700 600 2732 632
 << psubdiff >>
-rect 0 16 4128 30
+rect 0 16 2880 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -258,23 +278,10 @@ rect 2464 -16 2528 16
 rect 2560 -16 2624 16
 rect 2656 -16 2720 16
 rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 3008 16
-rect 3040 -16 3104 16
-rect 3136 -16 3200 16
-rect 3232 -16 3296 16
-rect 3328 -16 3392 16
-rect 3424 -16 3488 16
-rect 3520 -16 3584 16
-rect 3616 -16 3680 16
-rect 3712 -16 3776 16
-rect 3808 -16 3872 16
-rect 3904 -16 3968 16
-rect 4000 -16 4064 16
-rect 4096 -16 4128 16
-rect 0 -30 4128 -16
+rect 2848 -16 2880 16
+rect 0 -30 2880 -16
 << nsubdiff >>
-rect 0 772 4128 786
+rect 0 772 2880 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -305,21 +312,8 @@ rect 2464 740 2528 772
 rect 2560 740 2624 772
 rect 2656 740 2720 772
 rect 2752 740 2816 772
-rect 2848 740 2912 772
-rect 2944 740 3008 772
-rect 3040 740 3104 772
-rect 3136 740 3200 772
-rect 3232 740 3296 772
-rect 3328 740 3392 772
-rect 3424 740 3488 772
-rect 3520 740 3584 772
-rect 3616 740 3680 772
-rect 3712 740 3776 772
-rect 3808 740 3872 772
-rect 3904 740 3968 772
-rect 4000 740 4064 772
-rect 4096 740 4128 772
-rect 0 726 4128 740
+rect 2848 740 2880 772
+rect 0 726 2880 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -351,19 +345,6 @@ rect 2528 -16 2560 16
 rect 2624 -16 2656 16
 rect 2720 -16 2752 16
 rect 2816 -16 2848 16
-rect 2912 -16 2944 16
-rect 3008 -16 3040 16
-rect 3104 -16 3136 16
-rect 3200 -16 3232 16
-rect 3296 -16 3328 16
-rect 3392 -16 3424 16
-rect 3488 -16 3520 16
-rect 3584 -16 3616 16
-rect 3680 -16 3712 16
-rect 3776 -16 3808 16
-rect 3872 -16 3904 16
-rect 3968 -16 4000 16
-rect 4064 -16 4096 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -395,179 +376,192 @@ rect 2528 740 2560 772
 rect 2624 740 2656 772
 rect 2720 740 2752 772
 rect 2816 740 2848 772
-rect 2912 740 2944 772
-rect 3008 740 3040 772
-rect 3104 740 3136 772
-rect 3200 740 3232 772
-rect 3296 740 3328 772
-rect 3392 740 3424 772
-rect 3488 740 3520 772
-rect 3584 740 3616 772
-rect 3680 740 3712 772
-rect 3776 740 3808 772
-rect 3872 740 3904 772
-rect 3968 740 4000 772
-rect 4064 740 4096 772
 << poly >>
-rect 3827 636 3853 672
-rect 563 512 589 548
-rect 755 512 781 548
-rect 3251 540 3277 576
-rect 947 496 973 532
-rect 1139 496 1165 532
-rect 1907 496 1933 532
-rect 2291 472 2317 508
-rect 2483 472 2509 508
-rect 3059 472 3085 508
-rect 3443 472 3469 508
-rect 563 398 589 412
-rect 755 398 781 412
-rect 947 398 973 412
-rect 1139 398 1165 412
-rect 1907 398 1933 412
-rect 2291 398 2317 412
-rect 2483 398 2509 412
-rect 3059 398 3085 412
-rect 3251 398 3277 412
-rect 3443 398 3469 412
-rect 3827 398 3853 412
-rect 162 384 222 398
-rect 162 352 176 384
-rect 208 352 222 384
-rect 162 338 222 352
-rect 354 384 414 398
-rect 354 352 368 384
-rect 400 352 414 384
-rect 354 338 414 352
-rect 546 384 606 398
-rect 546 352 560 384
-rect 592 352 606 384
-rect 546 338 606 352
-rect 738 384 798 398
-rect 738 352 752 384
-rect 784 352 798 384
-rect 738 338 798 352
-rect 930 384 990 398
-rect 930 352 944 384
-rect 976 352 990 384
-rect 930 338 990 352
-rect 1122 384 1182 398
-rect 1122 352 1136 384
-rect 1168 352 1182 384
-rect 1122 338 1182 352
-rect 1506 384 1566 398
-rect 1506 352 1520 384
-rect 1552 352 1566 384
-rect 1506 338 1566 352
-rect 1890 384 1950 398
-rect 1890 352 1904 384
-rect 1936 352 1950 384
-rect 1890 338 1950 352
-rect 2082 384 2142 398
-rect 2082 352 2096 384
-rect 2128 352 2142 384
-rect 2082 338 2142 352
-rect 2274 384 2334 398
-rect 2274 352 2288 384
-rect 2320 352 2334 384
-rect 2274 338 2334 352
-rect 2466 384 2526 398
-rect 2466 352 2480 384
-rect 2512 352 2526 384
-rect 2466 338 2526 352
-rect 2658 384 2718 398
-rect 2658 352 2672 384
-rect 2704 352 2718 384
-rect 2658 338 2718 352
-rect 2850 384 2910 398
-rect 2850 352 2864 384
-rect 2896 352 2910 384
-rect 2850 338 2910 352
-rect 3042 384 3102 398
-rect 3042 352 3056 384
-rect 3088 352 3102 384
-rect 3042 338 3102 352
-rect 3234 384 3294 398
-rect 3234 352 3248 384
-rect 3280 352 3294 384
-rect 3234 338 3294 352
-rect 3426 384 3486 398
-rect 3426 352 3440 384
-rect 3472 352 3486 384
-rect 3426 338 3486 352
-rect 3810 384 3870 398
-rect 3810 352 3824 384
-rect 3856 352 3870 384
-rect 3810 338 3870 352
-rect 179 224 205 338
-rect 371 224 397 338
-rect 563 196 589 338
-rect 755 196 781 338
-rect 930 284 990 298
-rect 930 252 944 284
-rect 976 252 990 284
-rect 930 238 990 252
-rect 947 224 973 238
-rect 1139 224 1165 338
-rect 1523 126 1549 338
-rect 1907 156 1933 338
-rect 2099 156 2125 338
-rect 2274 284 2334 298
-rect 2274 252 2288 284
-rect 2320 252 2334 284
-rect 2274 238 2334 252
-rect 2466 284 2526 298
-rect 2466 252 2480 284
-rect 2512 252 2526 284
-rect 2466 238 2526 252
-rect 2291 156 2317 238
-rect 2483 156 2509 238
-rect 2675 224 2701 338
-rect 2867 224 2893 338
-rect 3059 156 3085 338
-rect 3251 224 3277 338
-rect 3443 156 3469 338
-rect 3827 244 3853 338
-rect 179 60 205 96
-rect 371 60 397 96
-rect 563 60 589 96
-rect 755 60 781 96
-rect 947 60 973 96
-rect 1139 60 1165 96
-rect 1523 60 1549 96
-rect 1907 60 1933 96
-rect 2099 60 2125 96
-rect 2291 60 2317 96
-rect 2483 60 2509 96
-rect 2675 60 2701 96
-rect 2867 60 2893 96
-rect 3059 60 3085 96
-rect 3251 60 3277 96
-rect 3443 60 3469 96
-rect 3827 60 3853 96
+rect 198 646 224 682
+rect 306 646 332 682
+rect 663 646 689 682
+rect 765 646 791 682
+rect 1326 646 1352 682
+rect 1581 646 1607 682
+rect 1683 646 1709 682
+rect 2091 646 2117 682
+rect 2193 646 2219 682
+rect 2448 646 2474 682
+rect 2652 646 2678 682
+rect 198 512 224 562
+rect 90 486 224 512
+rect 306 489 332 562
+rect 544 492 604 506
+rect 544 489 558 492
+rect 90 438 116 486
+rect 306 463 558 489
+rect 73 424 133 438
+rect 73 392 87 424
+rect 119 392 133 424
+rect 73 378 133 392
+rect 181 424 241 438
+rect 181 392 195 424
+rect 227 392 241 424
+rect 181 378 241 392
+rect 90 224 116 378
+rect 198 126 224 378
+rect 306 365 332 463
+rect 544 460 558 463
+rect 590 460 604 492
+rect 544 446 604 460
+rect 289 351 349 365
+rect 289 319 303 351
+rect 335 319 349 351
+rect 289 305 349 319
+rect 544 351 604 365
+rect 544 319 558 351
+rect 590 319 604 351
+rect 544 305 604 319
+rect 663 326 689 546
+rect 765 388 791 546
+rect 850 492 910 506
+rect 850 460 864 492
+rect 896 489 910 492
+rect 1207 492 1267 506
+rect 1207 489 1221 492
+rect 896 463 1221 489
+rect 896 460 910 463
+rect 850 446 910 460
+rect 1207 460 1221 463
+rect 1253 460 1267 492
+rect 1207 446 1267 460
+rect 765 362 893 388
+rect 765 326 791 362
+rect 306 224 332 305
+rect 561 224 587 305
+rect 663 300 791 326
+rect 867 348 893 362
+rect 1207 351 1267 365
+rect 1207 348 1221 351
+rect 867 322 1221 348
+rect 1207 319 1221 322
+rect 1253 319 1267 351
+rect 1207 305 1267 319
+rect 663 264 689 300
+rect 765 264 791 300
+rect 1326 275 1352 562
+rect 1462 492 1522 506
+rect 1462 460 1476 492
+rect 1508 489 1522 492
+rect 1581 489 1607 586
+rect 1683 557 1709 586
+rect 1819 560 1879 574
+rect 1819 557 1833 560
+rect 1683 531 1833 557
+rect 1819 528 1833 531
+rect 1865 557 1879 560
+rect 1865 531 1964 557
+rect 1865 528 1879 531
+rect 1819 514 1879 528
+rect 1508 463 1607 489
+rect 1508 460 1522 463
+rect 1462 446 1522 460
+rect 1411 278 1471 292
+rect 1411 275 1425 278
+rect 1326 264 1425 275
+rect 663 238 791 264
+rect 663 196 689 238
+rect 765 196 791 238
+rect 867 249 1425 264
+rect 867 238 1352 249
+rect 867 224 893 238
+rect 1326 156 1352 238
+rect 1411 246 1425 249
+rect 1457 246 1471 278
+rect 1411 232 1471 246
+rect 1581 156 1607 463
+rect 1938 450 1964 531
+rect 2091 450 2117 518
+rect 1938 424 2117 450
+rect 2193 489 2219 586
+rect 2448 506 2474 586
+rect 2278 492 2338 506
+rect 2278 489 2292 492
+rect 2193 463 2292 489
+rect 1938 365 1964 424
+rect 1666 351 1726 365
+rect 1666 319 1680 351
+rect 1712 319 1726 351
+rect 1666 305 1726 319
+rect 1819 351 1879 365
+rect 1819 319 1833 351
+rect 1865 319 1879 351
+rect 1819 305 1879 319
+rect 1921 351 1981 365
+rect 1921 319 1935 351
+rect 1967 319 1981 351
+rect 1921 305 1981 319
+rect 2074 351 2134 365
+rect 2074 319 2088 351
+rect 2120 319 2134 351
+rect 2074 305 2134 319
+rect 1683 156 1709 305
+rect 1836 264 1862 305
+rect 1836 238 1964 264
+rect 1836 156 1862 238
+rect 1938 224 1964 238
+rect 2091 224 2117 305
+rect 2193 156 2219 463
+rect 2278 460 2292 463
+rect 2324 460 2338 492
+rect 2278 446 2338 460
+rect 2431 492 2491 506
+rect 2431 460 2445 492
+rect 2477 460 2491 492
+rect 2431 446 2491 460
+rect 2329 351 2389 365
+rect 2329 319 2343 351
+rect 2375 319 2389 351
+rect 2329 305 2389 319
+rect 2448 348 2474 446
+rect 2652 348 2678 422
+rect 2448 322 2678 348
+rect 2346 224 2372 305
+rect 2448 156 2474 322
+rect 2652 244 2678 322
+rect 90 60 116 96
+rect 198 60 224 96
+rect 306 60 332 96
+rect 561 60 587 96
+rect 663 60 689 96
+rect 765 60 791 96
+rect 867 60 893 96
+rect 1326 60 1352 96
+rect 1581 60 1607 96
+rect 1683 60 1709 96
+rect 1836 60 1862 96
+rect 1938 60 1964 96
+rect 2091 60 2117 96
+rect 2193 60 2219 96
+rect 2346 60 2372 96
+rect 2448 60 2474 96
+rect 2652 60 2678 96
 << polycont >>
-rect 176 352 208 384
-rect 368 352 400 384
-rect 560 352 592 384
-rect 752 352 784 384
-rect 944 352 976 384
-rect 1136 352 1168 384
-rect 1520 352 1552 384
-rect 1904 352 1936 384
-rect 2096 352 2128 384
-rect 2288 352 2320 384
-rect 2480 352 2512 384
-rect 2672 352 2704 384
-rect 2864 352 2896 384
-rect 3056 352 3088 384
-rect 3248 352 3280 384
-rect 3440 352 3472 384
-rect 3824 352 3856 384
-rect 944 252 976 284
-rect 2288 252 2320 284
-rect 2480 252 2512 284
+rect 87 392 119 424
+rect 195 392 227 424
+rect 558 460 590 492
+rect 303 319 335 351
+rect 558 319 590 351
+rect 864 460 896 492
+rect 1221 460 1253 492
+rect 1221 319 1253 351
+rect 1476 460 1508 492
+rect 1833 528 1865 560
+rect 1425 246 1457 278
+rect 1680 319 1712 351
+rect 1833 319 1865 351
+rect 1935 319 1967 351
+rect 2088 319 2120 351
+rect 2292 460 2324 492
+rect 2445 460 2477 492
+rect 2343 319 2375 351
 << metal1 >>
-rect 0 772 4128 800
+rect 0 772 2880 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -598,400 +592,270 @@ rect 2464 740 2528 772
 rect 2560 740 2624 772
 rect 2656 740 2720 772
 rect 2752 740 2816 772
-rect 2848 740 2912 772
-rect 2944 740 3008 772
-rect 3040 740 3104 772
-rect 3136 740 3200 772
-rect 3232 740 3296 772
-rect 3328 740 3392 772
-rect 3424 740 3488 772
-rect 3520 740 3584 772
-rect 3616 740 3680 772
-rect 3712 740 3776 772
-rect 3808 740 3872 772
-rect 3904 740 3968 772
-rect 4000 740 4064 772
-rect 4096 740 4128 772
-rect 0 712 4128 740
-rect 546 628 606 629
-rect 546 588 556 628
-rect 596 588 606 628
-rect 546 587 606 588
-rect 162 544 222 545
-rect 162 504 172 544
-rect 212 504 222 544
-rect 162 503 222 504
-rect 450 544 510 545
-rect 450 504 460 544
-rect 500 504 510 544
-rect 450 503 510 504
-rect 66 460 126 461
-rect 66 420 76 460
-rect 116 420 126 460
-rect 66 419 126 420
-rect 76 210 116 419
-rect 172 384 212 503
-rect 460 498 500 503
-rect 460 426 464 498
-rect 496 426 500 498
-rect 460 416 500 426
-rect 172 352 176 384
-rect 208 352 212 384
-rect 172 338 212 352
-rect 364 384 404 398
-rect 364 352 368 384
-rect 400 352 404 384
-rect 76 110 80 210
-rect 112 110 116 210
-rect 268 210 308 220
-rect 268 125 272 210
-rect 76 100 116 110
-rect 258 124 272 125
-rect 304 125 308 210
-rect 364 209 404 352
-rect 556 384 596 587
-rect 652 498 692 712
-rect 738 628 798 629
-rect 738 588 748 628
-rect 788 588 798 628
-rect 738 587 798 588
-rect 652 426 656 498
-rect 688 426 692 498
-rect 652 416 692 426
-rect 556 352 560 384
-rect 592 352 596 384
-rect 556 338 596 352
-rect 748 384 788 587
-rect 930 544 990 545
-rect 844 498 884 508
-rect 930 504 940 544
-rect 980 504 990 544
-rect 930 503 990 504
-rect 844 461 848 498
-rect 834 460 848 461
-rect 880 461 884 498
-rect 880 460 894 461
-rect 834 420 844 460
-rect 884 420 894 460
-rect 834 419 894 420
-rect 844 416 884 419
-rect 748 352 752 384
-rect 784 352 788 384
-rect 748 338 788 352
-rect 940 384 980 503
-rect 1036 482 1076 712
-rect 1218 544 1278 545
-rect 1218 504 1228 544
-rect 1268 504 1278 544
-rect 1218 503 1278 504
-rect 1036 426 1040 482
-rect 1072 426 1076 482
-rect 1228 482 1268 503
-rect 1036 416 1076 426
-rect 1122 460 1182 461
-rect 1122 420 1132 460
-rect 1172 420 1182 460
-rect 1122 419 1182 420
-rect 1228 426 1232 482
-rect 1264 426 1268 482
-rect 940 352 944 384
-rect 976 352 980 384
-rect 940 338 980 352
-rect 1132 384 1172 419
-rect 1132 352 1136 384
-rect 1168 352 1172 384
-rect 1132 338 1172 352
-rect 940 293 980 298
-rect 930 292 990 293
-rect 930 252 940 292
-rect 980 252 990 292
-rect 930 251 990 252
-rect 460 210 500 220
-rect 354 208 414 209
-rect 354 168 364 208
-rect 404 168 414 208
-rect 354 167 414 168
-rect 460 125 464 210
-rect 304 124 318 125
-rect 258 84 268 124
-rect 308 84 318 124
-rect 258 83 318 84
-rect 450 124 464 125
-rect 496 125 500 210
-rect 844 210 884 220
-rect 652 182 692 192
-rect 496 124 510 125
-rect 450 84 460 124
-rect 500 84 510 124
-rect 450 83 510 84
-rect 652 110 656 182
-rect 688 110 692 182
-rect 844 125 848 210
-rect 652 44 692 110
-rect 834 124 848 125
-rect 880 125 884 210
-rect 940 208 980 251
-rect 1036 210 1076 220
-rect 1036 125 1040 210
-rect 880 124 894 125
-rect 834 84 844 124
-rect 884 84 894 124
-rect 834 83 894 84
-rect 1026 124 1040 125
-rect 1072 125 1076 210
-rect 1228 210 1268 426
-rect 1804 482 1844 492
-rect 1804 426 1808 482
-rect 1840 426 1844 482
-rect 1516 384 1556 425
-rect 1516 377 1520 384
-rect 1506 376 1520 377
-rect 1552 377 1556 384
-rect 1552 376 1566 377
-rect 1506 336 1516 376
-rect 1556 336 1566 376
-rect 1506 335 1566 336
-rect 1072 124 1086 125
-rect 1026 84 1036 124
-rect 1076 84 1086 124
-rect 1228 110 1232 210
-rect 1264 110 1268 210
-rect 1804 209 1844 426
-rect 1996 482 2036 712
-rect 2850 628 2910 629
-rect 2850 588 2860 628
-rect 2900 588 2910 628
-rect 2850 587 2910 588
-rect 2082 544 2142 545
-rect 2082 504 2092 544
-rect 2132 504 2142 544
-rect 2082 503 2142 504
-rect 2274 544 2334 545
-rect 2274 504 2284 544
-rect 2324 504 2334 544
-rect 2274 503 2334 504
-rect 1996 426 2000 482
-rect 2032 426 2036 482
-rect 1996 416 2036 426
-rect 1900 384 1940 398
-rect 1900 352 1904 384
-rect 1936 352 1940 384
-rect 1900 293 1940 352
-rect 2092 384 2132 503
-rect 2092 352 2096 384
-rect 2128 352 2132 384
-rect 2092 338 2132 352
-rect 2188 458 2228 468
-rect 2188 426 2192 458
-rect 2224 426 2228 458
-rect 1890 292 1950 293
-rect 1890 252 1900 292
-rect 1940 252 1950 292
-rect 1890 251 1950 252
-rect 2188 209 2228 426
-rect 2284 384 2324 503
-rect 2284 352 2288 384
-rect 2320 352 2324 384
-rect 2380 458 2420 468
-rect 2380 426 2384 458
-rect 2416 426 2420 458
-rect 2380 377 2420 426
-rect 2466 460 2526 461
-rect 2466 420 2476 460
-rect 2516 420 2526 460
-rect 2466 419 2526 420
-rect 2572 458 2612 468
-rect 2572 426 2576 458
-rect 2608 426 2612 458
-rect 2476 384 2516 419
-rect 2284 338 2324 352
-rect 2370 376 2430 377
-rect 2370 336 2380 376
-rect 2420 336 2430 376
-rect 2476 352 2480 384
-rect 2512 352 2516 384
-rect 2476 338 2516 352
-rect 2370 335 2430 336
-rect 2284 284 2324 298
-rect 2284 252 2288 284
-rect 2320 252 2324 284
-rect 2284 209 2324 252
-rect 1794 208 1854 209
-rect 1420 142 1460 170
-rect 1420 125 1424 142
-rect 1228 100 1268 110
-rect 1410 124 1424 125
-rect 1456 125 1460 142
-rect 1612 142 1652 170
-rect 1794 168 1804 208
-rect 1844 168 1854 208
-rect 1794 167 1854 168
-rect 2178 208 2238 209
-rect 2178 168 2188 208
-rect 2228 168 2238 208
-rect 2178 167 2238 168
-rect 2274 208 2334 209
-rect 2274 168 2284 208
-rect 2324 168 2334 208
-rect 2274 167 2334 168
-rect 1612 125 1616 142
-rect 1456 124 1470 125
-rect 1026 83 1086 84
-rect 1410 84 1420 124
-rect 1460 84 1470 124
-rect 1410 83 1470 84
-rect 1602 124 1616 125
-rect 1648 125 1652 142
-rect 1804 142 1844 167
-rect 1648 124 1662 125
-rect 1602 84 1612 124
-rect 1652 84 1662 124
-rect 1804 110 1808 142
-rect 1840 110 1844 142
-rect 1804 100 1844 110
-rect 1996 142 2036 152
-rect 1996 110 2000 142
-rect 2032 110 2036 142
-rect 1602 83 1662 84
-rect 1420 80 1460 83
-rect 1612 80 1652 83
-rect 1996 44 2036 110
-rect 2380 142 2420 335
-rect 2476 293 2516 298
-rect 2572 293 2612 426
-rect 2668 384 2708 398
-rect 2668 352 2672 384
-rect 2704 352 2708 384
-rect 2668 293 2708 352
-rect 2860 384 2900 587
-rect 2946 544 3006 545
-rect 2946 504 2956 544
-rect 2996 504 3006 544
-rect 2946 503 3006 504
-rect 3148 526 3188 536
-rect 2956 458 2996 503
-rect 2956 426 2960 458
-rect 2992 426 2996 458
-rect 2956 416 2996 426
-rect 3148 426 3152 526
-rect 3184 426 3188 526
-rect 3340 526 3380 712
-rect 2860 352 2864 384
-rect 2896 352 2900 384
-rect 3052 384 3092 398
-rect 2860 338 2900 352
-rect 2946 376 3006 377
-rect 2946 336 2956 376
-rect 2996 336 3006 376
-rect 2946 335 3006 336
-rect 3052 352 3056 384
-rect 3088 352 3092 384
-rect 3148 377 3188 426
-rect 3234 460 3294 461
-rect 3234 420 3244 460
-rect 3284 420 3294 460
-rect 3234 419 3294 420
-rect 3340 426 3344 526
-rect 3376 426 3380 526
-rect 3724 622 3764 712
-rect 3244 384 3284 419
-rect 3340 416 3380 426
-rect 3532 458 3572 468
-rect 3532 426 3536 458
-rect 3568 426 3572 458
-rect 2466 292 2526 293
-rect 2466 252 2476 292
-rect 2516 252 2526 292
-rect 2466 251 2526 252
-rect 2562 292 2622 293
-rect 2562 252 2572 292
-rect 2612 252 2622 292
-rect 2562 251 2622 252
-rect 2658 292 2718 293
-rect 2658 252 2668 292
-rect 2708 252 2718 292
-rect 2658 251 2718 252
-rect 2476 208 2516 251
-rect 2956 210 2996 335
-rect 2380 110 2384 142
-rect 2416 110 2420 142
-rect 2572 142 2612 170
-rect 2572 125 2576 142
-rect 2380 100 2420 110
-rect 2562 124 2576 125
-rect 2608 125 2612 142
-rect 2608 124 2622 125
-rect 2562 84 2572 124
-rect 2612 84 2622 124
-rect 2956 110 2960 210
-rect 2992 110 2996 210
-rect 3052 209 3092 352
-rect 3138 376 3198 377
-rect 3138 336 3148 376
-rect 3188 336 3198 376
-rect 3244 352 3248 384
-rect 3280 352 3284 384
-rect 3436 384 3476 425
-rect 3436 377 3440 384
-rect 3244 338 3284 352
-rect 3426 376 3440 377
-rect 3472 377 3476 384
-rect 3472 376 3486 377
-rect 3138 335 3198 336
-rect 3426 336 3436 376
-rect 3476 336 3486 376
-rect 3426 335 3486 336
-rect 3148 210 3188 220
-rect 3042 208 3102 209
-rect 3042 168 3052 208
-rect 3092 168 3102 208
-rect 3042 167 3102 168
-rect 3148 125 3152 210
-rect 2956 100 2996 110
-rect 3138 124 3152 125
-rect 3184 125 3188 210
-rect 3340 210 3380 220
-rect 3184 124 3198 125
-rect 2562 83 2622 84
-rect 3138 84 3148 124
-rect 3188 84 3198 124
-rect 3138 83 3198 84
-rect 3340 110 3344 210
-rect 3376 110 3380 210
-rect 3532 209 3572 426
-rect 3724 426 3728 622
-rect 3760 426 3764 622
-rect 3724 416 3764 426
-rect 3916 622 3956 632
-rect 3916 426 3920 622
-rect 3952 426 3956 622
-rect 3820 384 3860 425
-rect 3820 377 3824 384
-rect 3810 376 3824 377
-rect 3856 377 3860 384
-rect 3856 376 3870 377
-rect 3810 336 3820 376
-rect 3860 336 3870 376
-rect 3810 335 3870 336
-rect 3724 230 3764 240
-rect 3522 208 3582 209
-rect 3522 168 3532 208
-rect 3572 168 3582 208
-rect 3522 167 3582 168
-rect 2572 80 2612 83
-rect 3340 44 3380 110
-rect 3532 142 3572 167
-rect 3532 110 3536 142
-rect 3568 110 3572 142
-rect 3532 100 3572 110
-rect 3724 110 3728 230
-rect 3760 110 3764 230
-rect 3724 44 3764 110
-rect 3916 230 3956 426
-rect 3916 110 3920 230
-rect 3952 110 3956 230
-rect 3916 100 3956 110
-rect 0 16 4128 44
+rect 2848 740 2880 772
+rect 0 712 2880 740
+rect 20 656 84 662
+rect 20 616 32 656
+rect 72 632 84 656
+rect 252 632 284 712
+rect 338 656 402 662
+rect 72 616 138 632
+rect 20 610 138 616
+rect 36 600 138 610
+rect 170 600 180 632
+rect 242 600 252 632
+rect 284 600 294 632
+rect 338 616 350 656
+rect 390 616 402 656
+rect 338 610 354 616
+rect 344 600 354 610
+rect 386 610 402 616
+rect 440 656 504 662
+rect 440 616 452 656
+rect 492 632 504 656
+rect 711 632 743 712
+rect 1221 632 1253 712
+rect 1307 656 1371 662
+rect 492 616 609 632
+rect 440 610 609 616
+rect 386 600 396 610
+rect 456 600 609 610
+rect 641 600 651 632
+rect 701 600 711 632
+rect 743 600 753 632
+rect 803 600 813 632
+rect 845 600 1151 632
+rect 1211 600 1221 632
+rect 1253 600 1263 632
+rect 1307 616 1319 656
+rect 1359 632 1371 656
+rect 1409 656 1473 662
+rect 1409 632 1421 656
+rect 1359 616 1421 632
+rect 1461 616 1473 656
+rect 1307 610 1425 616
+rect 1323 600 1425 610
+rect 1457 610 1473 616
+rect 1511 656 1575 662
+rect 1511 616 1523 656
+rect 1563 632 1575 656
+rect 1817 656 1881 662
+rect 1817 632 1829 656
+rect 1563 616 1629 632
+rect 1511 610 1629 616
+rect 1457 600 1467 610
+rect 1527 600 1629 610
+rect 1661 600 1671 632
+rect 1721 600 1731 632
+rect 1763 616 1829 632
+rect 1869 616 1881 656
+rect 1986 632 2018 712
+rect 2123 656 2187 662
+rect 1763 610 1881 616
+rect 1763 600 1865 610
+rect 1976 600 1986 632
+rect 2018 600 2028 632
+rect 2123 616 2135 656
+rect 2175 616 2187 656
+rect 2123 610 2139 616
+rect 2129 600 2139 610
+rect 2171 610 2187 616
+rect 2225 656 2289 662
+rect 2225 616 2237 656
+rect 2277 616 2289 656
+rect 2394 632 2426 712
+rect 2598 632 2630 712
+rect 2225 610 2241 616
+rect 2171 600 2181 610
+rect 2231 600 2241 610
+rect 2273 610 2289 616
+rect 2273 600 2283 610
+rect 2384 600 2394 632
+rect 2426 600 2436 632
+rect 2486 600 2496 632
+rect 2528 600 2538 632
+rect 2588 600 2598 632
+rect 2630 600 2640 632
+rect 2690 600 2700 632
+rect 2732 600 2783 632
+rect 354 560 386 600
+rect 813 560 845 600
+rect 36 528 845 560
+rect 1119 560 1151 600
+rect 2139 560 2171 600
+rect 2496 560 2528 600
+rect 1119 528 1833 560
+rect 1865 528 1875 560
+rect 1935 528 2069 560
+rect 2139 528 2426 560
+rect 2496 528 2630 560
+rect 36 424 68 528
+rect 1935 492 1967 528
+rect 354 424 437 492
+rect 548 460 558 492
+rect 590 460 864 492
+rect 896 460 906 492
+rect 1068 424 1151 492
+rect 1211 460 1221 492
+rect 1253 460 1476 492
+rect 1508 460 1967 492
+rect 2037 492 2069 528
+rect 2394 492 2426 528
+rect 2037 460 2171 492
+rect 2282 460 2292 492
+rect 2324 460 2334 492
+rect 2394 460 2445 492
+rect 2477 460 2487 492
+rect 2139 424 2171 460
+rect 2292 424 2324 460
+rect 2598 424 2630 528
+rect 36 392 87 424
+rect 119 392 129 424
+rect 185 392 195 424
+rect 227 392 1151 424
+rect 23 355 81 356
+rect 23 315 32 355
+rect 72 351 81 355
+rect 443 355 501 356
+rect 443 351 452 355
+rect 72 319 303 351
+rect 335 319 452 351
+rect 72 315 81 319
+rect 23 314 81 315
+rect 443 315 452 319
+rect 492 315 501 355
+rect 548 319 558 351
+rect 590 319 1049 351
+rect 443 314 501 315
+rect 36 142 68 314
+rect 138 246 947 278
+rect 138 142 170 246
+rect 252 178 539 210
+rect 252 142 284 178
+rect 507 142 539 178
+rect 609 178 845 210
+rect 609 142 641 178
+rect 813 142 845 178
+rect 915 142 947 246
+rect 1017 210 1049 319
+rect 1119 278 1151 392
+rect 1221 392 2069 424
+rect 2139 392 2222 424
+rect 2292 392 2630 424
+rect 1221 351 1253 392
+rect 2037 356 2069 392
+rect 2190 356 2222 392
+rect 1412 355 1470 356
+rect 1211 319 1221 351
+rect 1253 319 1263 351
+rect 1412 315 1421 355
+rect 1461 351 1470 355
+rect 1820 355 1878 356
+rect 1820 351 1829 355
+rect 1461 319 1680 351
+rect 1712 319 1722 351
+rect 1461 315 1470 319
+rect 1412 314 1470 315
+rect 1782 315 1829 351
+rect 1869 315 1878 355
+rect 2037 351 2133 356
+rect 1925 319 1935 351
+rect 1967 319 1977 351
+rect 2037 319 2088 351
+rect 2120 319 2133 351
+rect 2190 355 2286 356
+rect 2190 319 2237 355
+rect 1782 314 1878 315
+rect 1782 278 1814 314
+rect 1119 246 1202 278
+rect 1415 246 1425 278
+rect 1457 246 1814 278
+rect 1935 278 1967 319
+rect 2075 314 2133 319
+rect 2228 315 2237 319
+rect 2277 315 2286 355
+rect 2333 319 2343 351
+rect 2375 319 2426 351
+rect 2228 314 2286 315
+rect 2343 278 2426 319
+rect 1935 246 2426 278
+rect 1170 210 1202 246
+rect 2547 210 2579 392
+rect 2751 262 2783 600
+rect 1017 178 1100 210
+rect 1170 178 1763 210
+rect 1068 142 1100 178
+rect 26 110 36 142
+rect 68 110 78 142
+rect 128 110 138 142
+rect 170 110 180 142
+rect 242 110 252 142
+rect 284 110 294 142
+rect 344 132 354 142
+rect 338 126 354 132
+rect 386 132 396 142
+rect 386 126 402 132
+rect 338 86 350 126
+rect 390 86 402 126
+rect 497 110 507 142
+rect 539 110 549 142
+rect 599 110 609 142
+rect 641 110 651 142
+rect 701 110 711 142
+rect 743 110 753 142
+rect 803 110 813 142
+rect 845 110 855 142
+rect 905 110 915 142
+rect 947 110 957 142
+rect 1068 110 1221 142
+rect 1253 132 1355 142
+rect 1253 126 1371 132
+rect 1253 110 1319 126
+rect 338 80 402 86
+rect 711 44 743 110
+rect 1307 86 1319 110
+rect 1359 86 1371 126
+rect 1415 110 1425 142
+rect 1457 110 1467 142
+rect 1527 132 1559 178
+rect 1731 142 1763 178
+rect 1884 178 2273 210
+rect 1884 142 1916 178
+rect 2241 142 2273 178
+rect 2496 178 2579 210
+rect 2496 142 2528 178
+rect 2738 142 2796 262
+rect 1511 126 1575 132
+rect 1307 80 1371 86
+rect 1425 44 1457 110
+rect 1511 86 1523 126
+rect 1563 86 1575 126
+rect 1721 110 1731 142
+rect 1763 110 1773 142
+rect 1874 110 1884 142
+rect 1916 110 1926 142
+rect 2129 132 2139 142
+rect 2123 126 2139 132
+rect 2171 132 2181 142
+rect 2171 126 2187 132
+rect 1511 80 1575 86
+rect 2123 86 2135 126
+rect 2175 86 2187 126
+rect 2231 110 2241 142
+rect 2273 110 2283 142
+rect 2384 110 2394 142
+rect 2426 110 2436 142
+rect 2486 110 2496 142
+rect 2528 110 2538 142
+rect 2588 110 2598 142
+rect 2630 110 2640 142
+rect 2690 110 2700 142
+rect 2732 126 2796 142
+rect 2732 110 2783 126
+rect 2123 80 2187 86
+rect 2394 44 2426 110
+rect 2598 44 2630 110
+rect 0 16 2880 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1022,178 +886,90 @@ rect 2464 -16 2528 16
 rect 2560 -16 2624 16
 rect 2656 -16 2720 16
 rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 3008 16
-rect 3040 -16 3104 16
-rect 3136 -16 3200 16
-rect 3232 -16 3296 16
-rect 3328 -16 3392 16
-rect 3424 -16 3488 16
-rect 3520 -16 3584 16
-rect 3616 -16 3680 16
-rect 3712 -16 3776 16
-rect 3808 -16 3872 16
-rect 3904 -16 3968 16
-rect 4000 -16 4064 16
-rect 4096 -16 4128 16
-rect 0 -44 4128 -16
+rect 2848 -16 2880 16
+rect 0 -44 2880 -16
 << via1 >>
-rect 556 588 596 628
-rect 172 504 212 544
-rect 460 504 500 544
-rect 76 420 116 460
-rect 748 588 788 628
-rect 940 504 980 544
-rect 844 426 848 460
-rect 848 426 880 460
-rect 880 426 884 460
-rect 844 420 884 426
-rect 1228 504 1268 544
-rect 1132 420 1172 460
-rect 940 284 980 292
-rect 940 252 944 284
-rect 944 252 976 284
-rect 976 252 980 284
-rect 364 168 404 208
-rect 268 110 272 124
-rect 272 110 304 124
-rect 304 110 308 124
-rect 268 84 308 110
-rect 460 110 464 124
-rect 464 110 496 124
-rect 496 110 500 124
-rect 460 84 500 110
-rect 844 110 848 124
-rect 848 110 880 124
-rect 880 110 884 124
-rect 844 84 884 110
-rect 1516 352 1520 376
-rect 1520 352 1552 376
-rect 1552 352 1556 376
-rect 1516 336 1556 352
-rect 1036 110 1040 124
-rect 1040 110 1072 124
-rect 1072 110 1076 124
-rect 1036 84 1076 110
-rect 2860 588 2900 628
-rect 2092 504 2132 544
-rect 2284 504 2324 544
-rect 1900 252 1940 292
-rect 2476 420 2516 460
-rect 2380 336 2420 376
-rect 1804 168 1844 208
-rect 2188 168 2228 208
-rect 2284 168 2324 208
-rect 1420 110 1424 124
-rect 1424 110 1456 124
-rect 1456 110 1460 124
-rect 1420 84 1460 110
-rect 1612 110 1616 124
-rect 1616 110 1648 124
-rect 1648 110 1652 124
-rect 1612 84 1652 110
-rect 2956 504 2996 544
-rect 2956 336 2996 376
-rect 3244 420 3284 460
-rect 2476 284 2516 292
-rect 2476 252 2480 284
-rect 2480 252 2512 284
-rect 2512 252 2516 284
-rect 2572 252 2612 292
-rect 2668 252 2708 292
-rect 2572 110 2576 124
-rect 2576 110 2608 124
-rect 2608 110 2612 124
-rect 2572 84 2612 110
-rect 3148 336 3188 376
-rect 3436 352 3440 376
-rect 3440 352 3472 376
-rect 3472 352 3476 376
-rect 3436 336 3476 352
-rect 3052 168 3092 208
-rect 3148 110 3152 124
-rect 3152 110 3184 124
-rect 3184 110 3188 124
-rect 3148 84 3188 110
-rect 3820 352 3824 376
-rect 3824 352 3856 376
-rect 3856 352 3860 376
-rect 3820 336 3860 352
-rect 3532 168 3572 208
+rect 32 616 72 656
+rect 350 632 390 656
+rect 350 616 354 632
+rect 354 616 386 632
+rect 386 616 390 632
+rect 452 616 492 656
+rect 1319 616 1359 656
+rect 1421 632 1461 656
+rect 1421 616 1425 632
+rect 1425 616 1457 632
+rect 1457 616 1461 632
+rect 1523 616 1563 656
+rect 1829 616 1869 656
+rect 2135 632 2175 656
+rect 2135 616 2139 632
+rect 2139 616 2171 632
+rect 2171 616 2175 632
+rect 2237 632 2277 656
+rect 2237 616 2241 632
+rect 2241 616 2273 632
+rect 2273 616 2277 632
+rect 32 315 72 355
+rect 452 315 492 355
+rect 1421 315 1461 355
+rect 1829 351 1869 355
+rect 1829 319 1833 351
+rect 1833 319 1865 351
+rect 1865 319 1869 351
+rect 1829 315 1869 319
+rect 2237 315 2277 355
+rect 350 110 354 126
+rect 354 110 386 126
+rect 386 110 390 126
+rect 350 86 390 110
+rect 1319 86 1359 126
+rect 1523 86 1563 126
+rect 2135 110 2139 126
+rect 2139 110 2171 126
+rect 2171 110 2175 126
+rect 2135 86 2175 110
 << metal2 >>
-rect 546 588 556 628
-rect 596 588 748 628
-rect 788 588 2860 628
-rect 2900 588 2910 628
-rect 162 504 172 544
-rect 212 504 460 544
-rect 500 504 940 544
-rect 980 504 1228 544
-rect 1268 504 2092 544
-rect 2132 504 2284 544
-rect 2324 504 2956 544
-rect 2996 504 3006 544
-rect 66 420 76 460
-rect 116 420 844 460
-rect 884 420 1132 460
-rect 1172 420 2476 460
-rect 2516 420 3244 460
-rect 3284 420 3294 460
-rect 1506 336 1516 376
-rect 1556 336 2380 376
-rect 2420 336 2430 376
-rect 2946 336 2956 376
-rect 2996 336 3148 376
-rect 3188 336 3436 376
-rect 3476 336 3820 376
-rect 3860 336 3870 376
-rect 930 252 940 292
-rect 980 252 1900 292
-rect 1940 252 2476 292
-rect 2516 252 2572 292
-rect 2612 252 2668 292
-rect 2708 252 2718 292
-rect 354 168 364 208
-rect 404 168 1804 208
-rect 1844 168 2188 208
-rect 2228 168 2284 208
-rect 2324 168 2334 208
-rect 3042 168 3052 208
-rect 3092 168 3532 208
-rect 3572 168 3582 208
-rect 214 84 268 124
-rect 308 84 362 124
-rect 450 84 460 124
-rect 500 84 844 124
-rect 884 84 894 124
-rect 1026 84 1036 124
-rect 1076 84 1420 124
-rect 1460 84 1470 124
-rect 1558 84 1612 124
-rect 1652 84 1706 124
-rect 2562 84 2572 124
-rect 2612 84 3148 124
-rect 3188 84 3198 124
-<< via2 >>
-rect 268 84 308 124
-rect 1612 84 1652 124
-<< metal3 >>
-rect 258 84 268 124
-rect 308 84 1612 124
-rect 1652 84 1662 124
+rect 32 656 72 665
+rect 32 355 72 616
+rect 32 306 72 315
+rect 350 656 390 665
+rect 350 126 390 616
+rect 452 656 492 665
+rect 452 355 492 616
+rect 452 306 492 315
+rect 1319 656 1359 665
+rect 350 77 390 86
+rect 1319 126 1359 616
+rect 1421 656 1461 665
+rect 1421 355 1461 616
+rect 1421 306 1461 315
+rect 1523 656 1563 665
+rect 1319 77 1359 86
+rect 1523 126 1563 616
+rect 1829 656 1869 665
+rect 1829 355 1869 616
+rect 1829 306 1869 315
+rect 2135 656 2175 665
+rect 1523 77 1563 86
+rect 2135 126 2175 616
+rect 2237 656 2277 665
+rect 2237 355 2277 616
+rect 2237 306 2277 315
+rect 2135 77 2175 86
 << labels >>
-rlabel metal1 0 -44 4128 44 0 VSS
+rlabel metal1 0 -44 2880 44 0 VSS
 port 5 nsew ground bidirectional abutment
-rlabel metal1 0 712 4128 800 0 VDD
+rlabel metal1 0 712 2880 800 0 VDD
 port 4 nsew power bidirectional abutment
-rlabel metal1 2572 316 2612 356 0 D
-port 2 nsew signal input
-rlabel metal1 556 400 596 440 0 CLK
+rlabel metal1 2075 314 2133 356 0 CLK
 port 1 nsew signal input
-rlabel metal1 3916 232 3956 272 0 Q
+rlabel metal1 1820 314 1829 356 0 D
+port 2 nsew signal input
+rlabel metal1 2738 173 2796 215 0 Q
 port 3 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 4128 756
+string FIXED_BBOX 0 0 2880 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

@@ -15,10 +15,45 @@ proc box_nm {x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
 }
 
+# Shapes of a routed placement (layout/CELL.cols and CELL.routes), with
+# the schematic's signal ports as pins
+proc routed_plan {cell} {
+    global root
+    set handle [open [file join $root spice $cell.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "spice/$cell.spice has no .subckt $cell"
+    }
+    set pins [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
+    set output [exec python3 [file join $root scripts layout route.py] shapes \
+                    [file join $root layout $cell.cols] [file join $root layout $cell.routes] \
+                    --pins [join $pins ,]]
+    set shapes {}
+    set labels {}
+    set width ""
+    foreach line [split $output \n] {
+        switch -- [lindex $line 0] {
+            width { set width [lindex $line 1]; set height [lindex $line 3] }
+            shape { lappend shapes [lrange $line 1 end] }
+            label { lappend labels [lrange $line 1 end] }
+            default { error "route.py: cannot read '$line'" }
+        }
+    }
+    if {$width eq ""} {
+        error "route.py gave no width"
+    }
+    return [dict create cell $cell width $width height $height shapes $shapes labels $labels]
+}
+
 set status [catch {
     set cell $env(MAVOTE_CELL)
     set out $env(MAVOTE_OUT)
-    set result [plan::build [file join $root layout $cell.tcl]]
+    if {[file exists [file join $root layout $cell.cols]]} {
+        set result [routed_plan $cell]
+    } else {
+        set result [plan::build [file join $root layout $cell.tcl]]
+    }
 
     tech
     snap internal

@@ -106,16 +106,16 @@ test mag-current {mag/mav_cbff_1.mag is what draw_cell.tcl writes now} -body {
 } -match glob -result {[1-9]* 1}
 
 # ------------------------------------------------------------------
-# Plan of mav_cbff_1
+# Plan of the 43-column placement of mav_cbff_1
 # ------------------------------------------------------------------
-set placement_file [file join $root layout mav_cbff_1.tcl]
+set placement_file [file join $root tests cases plan_mav_cbff_1.tcl]
 set built [catch {plan::build $placement_file} cell]
 
-test cell-builds {the plan of mav_cbff_1 builds} -body {
+test cell-builds {the 43-column plan of mav_cbff_1 builds} -body {
     list $built [expr {$built ? $cell : [dict get $cell cell]}]
 } -result {0 mav_cbff_1}
 
-test cell-width {mav_cbff_1 is 43 columns wide} -body {
+test cell-width {the 43-column plan is 20.64 um wide} -body {
     list [dict get $cell width] [dict get $cell height]
 } -result {20640 3780}
 

@@ -241,6 +241,7 @@ test lef-no-kit {a kit without its layer map and technology LEF fails} -setup {
 # ------------------------------------------------------------------
 # Built cell
 # ------------------------------------------------------------------
+# mav_cbff_1 has Via1 jumpers and no Metal3, so no Via2.
 set cell     mav_cbff_1
 set lef_path [file join $root build lef $cell.lef]
 set gds_path [file join $root build gds $cell.gds]
@@ -269,7 +270,7 @@ test lef-real-counts {every cut of the built GDS is a RECT of the built LEF, in 
         }
     }
     list [lsort [dict keys $counts]] $equal $misplaced
-} -result {{Via1 Via2} 1 {}}
+} -result {Via1 1 {}}
 
 test lef-real-unchanged {the built LEF is Magic's LEF with only cut layers added} -body {
     if {![file exists $lef_path]} {

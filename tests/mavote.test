@@ -201,9 +201,17 @@ test draw-unknown-cell {draw of a cell outside the library fails} -setup {
     mavote $copy draw nokit_inv_1
 } -result {1 {mavote: unknown cell 'nokit_inv_1' (library: mav_cbff_1)}}
 
-test draw-missing-placement {draw without the placement file fails and keeps the .mag} -setup {
+test draw-missing-routes {draw of a placement without its routes fails and keeps the .mag} -setup {
     set copy [scratch_copy]
-    file delete $copy/layout/mav_cbff_1.tcl
+    file delete $copy/layout/mav_cbff_1.routes
+    set before [file size $copy/mag/mav_cbff_1.mag]
+} -body {
+    list {*}[mavote $copy draw mav_cbff_1] [expr {[file size $copy/mag/mav_cbff_1.mag] == $before}]
+} -result {1 {mavote: mav_cbff_1: missing layout/mav_cbff_1.routes} 1}
+
+test draw-missing-placement {draw with neither placement fails and keeps the .mag} -setup {
+    set copy [scratch_copy]
+    file delete $copy/layout/mav_cbff_1.routes $copy/layout/mav_cbff_1.cols
     set before [file size $copy/mag/mav_cbff_1.mag]
 } -body {
     list {*}[mavote $copy draw mav_cbff_1] [expr {[file size $copy/mag/mav_cbff_1.mag] == $before}]

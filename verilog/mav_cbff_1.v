@@ -38,9 +38,9 @@ module mav_cbff_1 (CLK, D, Q);
   mav_udp_dff_notifier core (Q, D, CLK, notifier);
 
   specify
-    (posedge CLK => (Q +: D))           = (0.118, 0.240);
-    $setuphold (posedge CLK, posedge D, -0.006, 0.116, notifier);
-    $setuphold (posedge CLK, negedge D, 0.097, 0.097, notifier);
+    (posedge CLK => (Q +: D))           = (0.092, 0.220);
+    $setuphold (posedge CLK, posedge D, -0.006, 0.125, notifier);
+    $setuphold (posedge CLK, negedge D, 0.053, 0.072, notifier);
   endspecify
 endmodule
 

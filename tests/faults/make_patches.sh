@@ -22,10 +22,10 @@ fresh() {
     cp -r "$work/a" "$work/b"
 }
 
-# poly contact of M4's gate (column 16, y 1.76 to 1.92 um)
+# poly contact of M4's gate (column 3, y 1.96 to 2.12 um), the only one of CBG
 fresh
-grep -qx 'rect 1520 352 1552 384' "$work/b/mag/mav_cbff_1.mag"
-sed -i '/^<< polycont >>$/,/^<< /{/^rect 1520 352 1552 384$/d}' "$work/b/mag/mav_cbff_1.mag"
+grep -qx 'rect 195 392 227 424' "$work/b/mag/mav_cbff_1.mag"
+sed -i '/^<< polycont >>$/,/^<< /{/^rect 195 392 227 424$/d}' "$work/b/mag/mav_cbff_1.mag"
 {
     printf '%s\n' 'deliberate test bug: the poly contact on the gate of M4 in mav_cbff_1 is' \
         'removed, so CBG no longer reaches the bridge transistor. lvs must fail.' \
@@ -33,9 +33,9 @@ sed -i '/^<< polycont >>$/,/^<< /{/^rect 1520 352 1552 384$/d}' "$work/b/mag/mav
     pair mag/mav_cbff_1.mag
 } > tests/faults/cbg_open.patch
 
-# Metal1 from the CBG contact on column 25 down to the VSS rail
+# Metal1 from the CBG n contact on column 33 down to the VSS rail
 fresh
-sed -i '/^<< metal1 >>$/a rect 2380 0 2420 110' "$work/b/mag/mav_cbff_1.mag"
+sed -i '/^<< metal1 >>$/a rect 1731 0 1763 110' "$work/b/mag/mav_cbff_1.mag"
 sed -i '/^XM/s/\bCBG\b/VSS/g' "$work/b/spice/mav_cbff_1.spice"
 {
     printf '%s\n' 'deliberate test bug: CBG of mav_cbff_1 is tied to VSS in the layout (Metal1' \

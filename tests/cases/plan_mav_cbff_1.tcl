@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# mav_cbff_1.tcl   placement of the CBFF-S transistors
+# plan_mav_cbff_1.tcl   earlier 43-column placement, a plan.tcl case
 # ------------------------------------------------------------------
 # Columns are 0.48 um apart, counted from the left side. A chain is a
 # strip of diffusion: c NET is a contact, g NET W DEVICE a gate of the
