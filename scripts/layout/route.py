@@ -778,6 +778,11 @@ def paint(columns, routes):
     rect("nwell", -NWELL[2], NWELL[0], width + NWELL[2], NWELL[1])
 
     # devices
+    boxes = activ_boxes(columns)
+    for x1, x2, top in boxes["n"]:
+        rect("ndiff", x1, N_BOTTOM, x2, top)
+    for x1, x2, bottom in boxes["p"]:
+        rect("pdiff", x1, bottom, x2, P_TOP)
     for index, column in enumerate(columns):
         x = xs[index]
         for row in "np":
@@ -788,8 +793,6 @@ def paint(columns, routes):
             owner[0] = net
             if column["kind"] == "c" and not single:
                 low = N_BOTTOM if row == "n" else P_TOP - 0.30
-                reach = side_reach(columns, index, width)
-                rect("ndiff" if row == "n" else "pdiff", x - reach[0], low, x + reach[1], low + 0.30)
                 rect("ndc" if row == "n" else "pdc", x - CUT_HALF, low + 0.07, x + CUT_HALF, low + 0.23)
                 rect("metal1", x - 0.13, low + 0.07, x + 0.13, low + 0.23)
                 if net == "VSS":
@@ -797,16 +800,10 @@ def paint(columns, routes):
                 if net == "VDD":
                     rect("metal1", x - CUT_HALF, low + 0.07, x + CUT_HALF, HEIGHT)
             if column["kind"] == "g":
-                left = max(k for k in range(index) if columns[k]["kind"] == "c" and columns[k][row])
-                right = min(k for k in range(index + 1, len(columns))
-                            if columns[k]["kind"] == "c" and columns[k][row])
-                x1, x2 = min(xs[left], x - GATE_REACH), max(xs[right], x + GATE_REACH)
                 gate = column["w" + row]
                 if row == "n":
-                    rect("ndiff", x1, N_BOTTOM, x2, N_BOTTOM + gate)
                     rect("poly", x - GATE_HALF, N_BOTTOM - ENDCAP, x + GATE_HALF, N_BOTTOM + gate + ENDCAP)
                 else:
-                    rect("pdiff", x1, P_TOP - gate, x2, P_TOP)
                     rect("poly", x - GATE_HALF, P_TOP - gate - ENDCAP, x + GATE_HALF, P_TOP + ENDCAP)
                     if column["n"] == net:
                         rect("poly", x - GATE_HALF, N_BOTTOM - ENDCAP, x + GATE_HALF, P_TOP + ENDCAP)
