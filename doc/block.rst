@@ -60,11 +60,9 @@ written in the testbench.
 3 Results
 =========
 
-The mav_cbff_1 figures below were printed by ``tclsh mavote.tcl block``
-on 8 cores with the 30-site mav_cbff_1, in the working tree of the
-redraw's commit. The sg13g2_dfrbp_1 figures were printed by ``block
---baseline`` in ``bash .ci/run`` of commit e7fc40b, because the
-baseline block does not use mav_cbff_1. The slow period is the clock
+The figures below were printed by ``tclsh mavote.tcl block`` and
+``block --baseline`` in ``bash .ci/run`` of commit 99770f2 on 8 cores,
+with the 30-site mav_cbff_1. The slow period is the clock
 period less the worst setup slack between registers at
 slow_1p08V_125C, because the port delays are fixed at 1 ns and would
 otherwise set it. The slack columns cover every path.

@@ -199,8 +199,9 @@ machine, under 15 minutes in all):
 The improving steps took the closed tracks from 15 to 11, and the last
 step reroutes columns 26 to 50 so that CLK, which was all GatPoly, gets
 a Metal1 landing on a track, at the cost of two tracks. The cell drawn
-from them passes signoff's drc, lvs, pex, lef, abutment and original
-checks (``signoff run --only drc,lvs,pex,lef,abutment,original``).
+from them passes every check of the signoff run in ``bash .ci/run`` of
+commit 99770f2, and the free tracks below are ``tclsh mavote.tcl
+tracks`` on its committed LEF.
 
 ==========================  ==========================================
 Figure                      mav_cbff_1
@@ -208,7 +209,7 @@ Figure                      mav_cbff_1
 Width                       30 sites, 14.40 um (54.43 um2)
 Magic DRC                   no errors
 signoff drc, lvs, pex, lef  pass
-signoff abutment, original  pass
+signoff abutment, faults    pass
 Metal2 tracks free          21 of 34 (62%), against at least 75%
 Metal3 in the LEF           none, 7 of 7 tracks free
 Jumpers                     9, closing tracks 1, 4 to 6, 15 to 19,
