@@ -72,9 +72,9 @@ test clash-jumper "Metal2 jumpers in neighbouring columns and levels" -body {
          [route clash j:3:0.97 j:3:1.31] [route clash j:3:0.97 j:3:1.675]
 } -result {{0 clash} {0 clear} {0 clash} {0 clear}}
 
-test clash-garbled "a node that is not KIND:COLUMN:LEVEL" -body {
-    lindex [route clash m:3 m:4:1.31] 0
-} -result 1
+test clash-garbled "nodes that are not KIND:COLUMN:LEVEL" -body {
+    list [lindex [route clash m:3 m:4:1.31] 0] [lindex [route clash mp:3:1.31 m:4:1.31] 0]
+} -result {1 1}
 
 # A jumper closes every Metal2 track whose centre is nearer than
 # 0.10 + 0.21 + 0.10 = 0.41 um.
@@ -199,16 +199,5 @@ test improve-random "windows drawn from a fixed seed give one result" -body {
 test improve-options "both window kinds at once" -body {
     route improve $wide [file join $work wide.json] --sweep 4 --random 3 --out [file join $work x.json]
 } -result {1 {route.py: give exactly one of --sweep and --random}}
-
-test paint-crossing "paint script of the routed crossing" -body {
-    set routes [file join $work crossing.json]
-    set script [file join $work crossing.tcl]
-    set result [route paint $crossing $routes --cell crossing --out $script]
-    set handle [open $script]
-    set text [read $handle]
-    close $handle
-    list [lindex $result 0] [regexp {paint via1} $text] [regexp {paint pc|paint poly} $text] \
-         [regexp {box 0 0 1.9200um 3.7800um} $text]
-} -result {0 1 1 1}
 
 cleanupTests

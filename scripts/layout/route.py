@@ -450,7 +450,7 @@ def route(columns, first=0, last=None, tracks=None, pins=(), solver="yices-sat",
     # net that touches the window enters next to where it was cut
     entry = defaultdict(set)
     crossing = {}
-    held = {"left": False, "right": False}
+    touched = {"left": False, "right": False}
     pieces = defaultdict(list)
     for net, edges in sorted((around or {}).items()):
         graph = defaultdict(set)
@@ -459,7 +459,7 @@ def route(columns, first=0, last=None, tracks=None, pins=(), solver="yices-sat",
             for node in (a, b):
                 if not inside(node):
                     fixed[node] = net
-                    held["left" if node[1] < first else "right"] = True
+                    touched["left" if node[1] < first else "right"] = True
                     graph[node]
             if not inside(a) and not inside(b):
                 graph[a].add(b)
@@ -487,7 +487,7 @@ def route(columns, first=0, last=None, tracks=None, pins=(), solver="yices-sat",
                             crossing[end, near] = node
             if entry[end]:
                 pieces[net].append(end)
-    free = {side: not held[side] for side in ("left", "right")}
+    free = {side: not touched[side] for side in ("left", "right")}
 
     # nets and their ends, leaving ones through a free window side
     ends = {}
@@ -717,8 +717,6 @@ GATE_REACH   = 0.295    # gate Activ past the gate centre
 ENDCAP       = 0.18
 LOW_PAD      = 0.53     # Via1 pad centre on an n contact
 HIGH_PAD     = 3.18     # Via1 pad centre on a p contact
-LAYER_ORDER  = ("nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "ndc", "pdc", "psc", "nsc",
-                "pc", "metal1", "via1", "metal2")
 
 
 def tree(edges, keep):
@@ -937,11 +935,23 @@ def metal1_islands(shapes):
 MIN_METAL1_AREA = 0.09  # M1.d
 
 
+def owners(columns, routes):
+    """Nets that hold each node, by their routes and terminals."""
+    held = defaultdict(set)
+    for net, edges in routes.items():
+        for edge in edges:
+            for node in edge:
+                held[tuple(node)].add(net)
+    for net, nodes in terminals(columns).items():
+        for node in nodes:
+            held[node].add(net)
+    return held
+
+
 def grow(columns, routes):
     """Routes with Metal1 stubs added where an island is under M1.d."""
     routes = {net: [tuple(map(tuple, edge)) for edge in edges] for net, edges in routes.items()}
     adjacent = build(columns)
-    ends = terminals(columns)
     xs = column_x(columns)
     for _ in range(200):
         shapes, _ = paint(columns, routes)
@@ -950,14 +960,7 @@ def grow(columns, routes):
         if not small:
             return routes
         net, rects = small[0]
-        held = defaultdict(set)
-        for other, edges in routes.items():
-            for edge in edges:
-                for node in edge:
-                    held[node].add(other)
-        for other, nodes in ends.items():
-            for node in nodes:
-                held[node].add(other)
+        held = owners(columns, routes)
         mine = [node for node, owners in held.items() if net in owners and node[0] == "m"
                 and any(r[0] <= xs[node[1]] <= r[2] and r[1] <= node[2] <= r[3] for r in rects)]
         grown = False
@@ -980,16 +983,9 @@ def grow(columns, routes):
 def landings(columns, routes, pins):
     """A pin landing for each pin net, on a lane of its own."""
     adjacent = build(columns)
-    held = defaultdict(set)
-    for net, edges in routes.items():
-        for edge in edges:
-            for node in edge:
-                held[tuple(node)].add(net)
-    for net, nodes in terminals(columns).items():
-        for node in nodes:
-            held[node].add(net)
     found = {}
     for pin in pins:
+        held = owners(columns, routes)
         chosen = [node for edge in routes.get(pin, ()) for node in map(tuple, edge) if node[0] == "l"]
         for node in sorted(held):
             if chosen:
@@ -1029,25 +1025,12 @@ def print_shapes(columns, routes, pins):
               nm(xs[index] + 0.145), nm(centre + 0.105), 1)
 
 
-def magic_script(shapes, width, cell):
-    lines = ["tech", "snap internal", "drc off", f"cellname create {cell}", f"load {cell}"]
-    for layer in LAYER_ORDER:
-        for shape in shapes:
-            if shape[0] == layer:
-                lines.append("box %.4fum %.4fum %.4fum %.4fum; paint %s" % (shape[1:5] + (layer,)))
-    lines += [f"box 0 0 {width:.4f}um {HEIGHT:.4f}um", f"save {cell}", "drc on", "select top cell",
-              "drc check", "drc catchup",
-              'foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why" }',
-              'puts "DRC total [drc list count total]"', "quit -noprompt"]
-    return "\n".join(lines) + "\n"
-
-
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 def node_text(text):
     parts = text.split(":")
-    if len(parts) != 3 or parts[0] not in "mpvwjl" or not parts[0]:
+    if len(parts) != 3 or len(parts[0]) != 1 or parts[0] not in "mpvwjl":
         raise RouteError(f"node '{text}' is not KIND:COLUMN:LEVEL")
     try:
         return (parts[0], int(parts[1]), float(parts[2]))
@@ -1072,11 +1055,6 @@ def main(argv):
     solve.add_argument("--around", help="routes kept outside the window")
     solve.add_argument("--solver", default="yices-sat")
     solve.add_argument("--out")
-    draw = commands.add_parser("paint", help="Magic script of a routed placement")
-    draw.add_argument("placement")
-    draw.add_argument("routes")
-    draw.add_argument("--cell", required=True)
-    draw.add_argument("--out", required=True)
     drawing = commands.add_parser("shapes", help="shapes and labels of a routed placement, in nm")
     drawing.add_argument("placement")
     drawing.add_argument("routes")
@@ -1102,7 +1080,7 @@ def main(argv):
             print(" ".join(str(k) for k in tracks_closed(arguments.x)))
             return 0
         columns = read_placement(arguments.placement)
-        if arguments.command in ("paint", "shapes", "improve"):
+        if arguments.command in ("shapes", "improve"):
             try:
                 with open(arguments.routes) as handle:
                     routes = {net: [[tuple(node) for node in edge] for edge in edges]
@@ -1129,12 +1107,6 @@ def main(argv):
             return 0
         if arguments.command == "shapes":
             print_shapes(columns, routes, [pin for pin in arguments.pins.split(",") if pin])
-            return 0
-        if arguments.command == "paint":
-            shapes, width = paint(columns, routes)
-            with open(arguments.out, "w") as handle:
-                handle.write(magic_script(shapes, width, arguments.cell))
-            print(f"{len(shapes)} shapes, width {width} um")
             return 0
         pins = [pin for pin in arguments.pins.split(",") if pin]
         around = None
