@@ -10,7 +10,7 @@ export PDK_ROOT  ?= /opt/pdk
 export PDK       := ihp-sg13g2
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all layout char verilog block test unit signoff corners clean
+.PHONY: all layout char verilog block test unit signoff corners upset clean
 
 all: block
 
@@ -51,6 +51,15 @@ test: all
 
 corners: layout
 	@$(MAKE) --no-print-directory -j3 char-fast_1p32V_m40C char-typ_1p50V_25C char-slow_1p35V_125C
+
+# critical-charge reports of the library's cells and of sg13g2_dfrbp_1
+UPSET_CELLS := mav_cbff_1 sg13g2_dfrbp_1
+
+upset: layout
+	@$(MAKE) --no-print-directory -j2 $(addprefix upset-,$(UPSET_CELLS))
+
+upset-%:
+	@$(TIME) "upset $*" $(TCLSH) mavote.tcl upset $* --node all
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@
 #        tclsh mavote.tcl char --corner NAME [--jobs N] [CELL ...]
 #        tclsh mavote.tcl block [--baseline]
 #        tclsh mavote.tcl tracks [--positions] [LEF ...]
+#        tclsh mavote.tcl upset CELL --node NODE|all [--corner NAME]
 
 set root   [file dirname [file normalize [info script]]]
 set config signoff/mavote.toml
@@ -208,6 +209,41 @@ proc command_block {arguments} {
     run "block" tclsh [file join $root scripts block.tcl] {*}$arguments
 }
 
+# A kit cell is extracted from the kit's layout first. A library cell
+# takes the netlist that views extracted.
+proc command_upset {arguments} {
+    global root config env
+    set cell [lindex $arguments 0]
+    if {$cell eq "" || [string match -* $cell]} {
+        fail "usage: upset CELL --node NODE|all \[--corner NAME\]"
+    }
+    if {$cell ni [library_cells] && ![kit_cell $cell]} {
+        fail "unknown cell '$cell' (library: [join [library_cells] {, }], or a cell of sg13g2_stdcell)"
+    }
+    require_tools ngspice
+    if {$cell ni [library_cells] && ![info exists env(SIGNOFF_NETLIST)]} {
+        require_tools signoff
+        run "signoff extract ($cell)" signoff extract $config $cell
+    }
+    if {![info exists env(SIGNOFF_NETLIST)]
+            && ![file exists [file join $root build extracted $cell.spice]]} {
+        fail "$cell: no build/extracted/$cell.spice (tclsh mavote.tcl views $cell makes it)"
+    }
+    run "upset" tclsh [file join $root scripts upset.tcl] {*}$arguments
+}
+
+proc kit_cell {cell} {
+    global env
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
+    if {![file isfile $path]} {
+        fail "no kit netlist at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]
+}
+
 proc command_verilog {arguments} {
     if {[llength $arguments] != 1} {
         fail "usage: verilog CELL"
@@ -233,11 +269,9 @@ switch -- $command {
     verilog { command_verilog $arguments }
     block   { command_block $arguments }
     tracks  { run "tracks" python3 [file join $root scripts free_tracks.py] {*}$arguments }
-    upset {
-        fail "'$command' is not built yet (see signoff/pending)"
-    }
+    upset   { command_upset $arguments }
     default {
-        fail "unknown command '$command' (draw, views, check, char, verilog, block, tracks)"
+        fail "unknown command '$command' (draw, views, check, char, verilog, block, tracks, upset)"
     }
 }
 } message options]

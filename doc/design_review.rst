@@ -33,8 +33,11 @@ that will cover it is named and the item stands in ``signoff/pending``.
      - The TMR upset bench gates on ``q_flips = 0``, compares each struck
        core with a lone mav_cbff_1 hit the same way, and requires every
        core to flip at least once.
-     - Not built. The upset bench (rows upset_tmr_q, upset_tmr_mismatch,
-       upset_tmr_least) and the voter-miswire fault are pending rows.
+     - For the single core, reports/upset/mav_cbff_1.md (``make upset``):
+       a hit on QI with CLK high holds Q at 500 fC in both states, while
+       SB, RB and QN flip it. The TMR bench (rows upset_tmr_q,
+       upset_tmr_mismatch, upset_tmr_least) and the voter-miswire fault
+       are pending rows.
    * - R2
      - Release 1 characterisation took about 22 min a corner at the first
        estimate, against a 60 min CI on 2 cores.
@@ -269,9 +272,12 @@ yet built.
        to 17 to 20 fC.
      - medium
      - A critical-charge floor for each storage node of mav_cbff_1.
-     - Not built. The upset command and its rows (pending row
-       plan:command:upset) and the M2 fault (pending row
-       plan:fault:m2_removed).
+     - The upset bench of signoff/mavote.toml, rows qcrit_NODE_qSTATE_typ
+       and _slow with floors of 90% of the redrawn cell's charges, and
+       the fault tests/faults/m2_removed.patch, which fails
+       qcrit_sb_q0_typ (46.0 fC falls to 22.6 fC at typ) in every
+       signoff run. The rows are split by stored state, because the
+       least over both states hides the weaker SB.
    * - R19
      - The Liberty's setup for falling data is 28 ps (typ) and 76 ps
        (slow) shorter than a separate bench finds at the same grid
@@ -335,8 +341,8 @@ Section 3.
      - high
      - The upset command and the critical-charge rows of mav_cbff_1 come
        before the resize, with floors from the redrawn cell.
-     - Not built. Pending rows plan:command:upset and
-       plan:fault:m2_removed.
+     - The critical-charge rows of mav_cbff_1 and the M2 fault, as for
+       R18, exist before any resize (doc/upset.rst).
    * - R24
      - Unmet sizing aims written as pending rows would turn reported
        figures into release gates.

@@ -82,7 +82,7 @@ test unknown-command {an unknown command fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy frobnicate
-} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block, tracks)}}
+} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block, tracks, upset)}}
 
 test unknown-cell {an unknown cell fails and names it} -setup {
     set copy [scratch_copy]
@@ -95,6 +95,24 @@ test unknown-cell-message {the message names the unknown cell} -setup {
 } -body {
     string match "*unknown cell 'nocell'*" [lindex [mavote $copy views nocell] 1]
 } -result 1
+
+test upset-usage {upset without a cell fails with its usage} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy upset
+} -result {1 {mavote: usage: upset CELL --node NODE|all [--corner NAME]}}
+
+test upset-unknown-cell {upset of a cell in neither the library nor the kit fails} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy upset nokit_dff_1 --node all
+} -result {1 {mavote: unknown cell 'nokit_dff_1' (library: mav_cbff_1, or a cell of sg13g2_stdcell)}}
+
+test upset-no-netlist {upset of a library cell before its views fails and names the netlist} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy upset mav_cbff_1 --node all
+} -result {1 {mavote: mav_cbff_1: no build/extracted/mav_cbff_1.spice (tclsh mavote.tcl views mav_cbff_1 makes it)}}
 
 test missing-mag {a missing .mag fails and leaves no partial view} -setup {
     set copy [scratch_copy]

@@ -59,3 +59,21 @@ sed -i '/^XM/{s/\bCLK\b/TMP/g; s/\bD\b/CLK/g; s/\bTMP\b/D/g}' "$work/b/spice/mav
     pair mag/mav_cbff_1.mag
     pair spice/mav_cbff_1.spice
 } > tests/faults/dclk_swap.patch
+
+# pmos channel of M2 (column 3, p row), painted as poly so that the gate
+# line stays whole and SB no longer reaches VDD through it
+fresh
+grep -qx 'rect 198 562 224 646' "$work/b/mag/mav_cbff_1.mag"
+sed -i '/^<< pmos >>$/,/^<< /{/^rect 198 562 224 646$/d}' "$work/b/mag/mav_cbff_1.mag"
+sed -i '/^<< poly >>$/a rect 198 562 224 646' "$work/b/mag/mav_cbff_1.mag"
+grep -q '^XM2 ' "$work/b/spice/mav_cbff_1.spice"
+sed -i '/^XM2 /d' "$work/b/spice/mav_cbff_1.spice"
+{
+    printf '%s\n' 'deliberate test bug: the cross-coupled load M2 of mav_cbff_1 is removed in' \
+        'the layout (its channel painted as poly) and in the schematic, so lvs still' \
+        'passes while SB at 1 is held only by the precharge and the sense pair.' \
+        'spec:qcrit_sb_q0_typ must fail.' \
+        'Written by tests/faults/make_patches.sh.' ''
+    pair mag/mav_cbff_1.mag
+    pair spice/mav_cbff_1.spice
+} > tests/faults/m2_removed.patch

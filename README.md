@@ -48,6 +48,8 @@ The command line is `tclsh mavote.tcl`. Every command writes into `build/` and e
 | `verilog CELL` | writes build/verilog/CELL.v (function and specify) from the typical Liberty file |
 | `block [--baseline]` | places and routes the frame block (or its baseline) and writes build/block/mavote/ (or baseline/) with frame.odb, frame.gds, frame.v and the printed figures in frame.rpt |
 | `check CELL` | runs `signoff run signoff/mavote.toml --only drc,lvs,logic` and returns its verdict |
+| `tracks [LEF ...]` | counts the inner Metal2 and Metal3 tracks that no pin or obstruction of each cell closes |
+| `upset CELL --node NODE\|all [--corner NAME]` | finds the critical charge of storage nodes by injection into the extracted netlist and writes reports/upset/CELL.md (both CI corners unless one is named); a kit cell such as sg13g2_dfrbp_1 is extracted from the kit's layout first |
 
 Note that `check` judges every listed cell, because signoff cannot select one, so its best verdict is `SIGNOFF PARTIAL`.
 
@@ -66,3 +68,4 @@ Note that `check` judges every listed cell, because signoff cannot select one, s
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest tests, cases, fixtures and fault patches |
 | doc/ | datasheet and review table |
+| reports/ | short reports written by the commands (reports/upset by `make upset`) |
