@@ -8,6 +8,7 @@
 #        tclsh mavote.tcl block [--baseline]
 #        tclsh mavote.tcl tracks [--positions] [LEF ...]
 #        tclsh mavote.tcl upset CELL --node NODE|all [--corner NAME]
+#        tclsh mavote.tcl compare CELL [--corner NAME] [--lib]
 
 set root   [file dirname [file normalize [info script]]]
 set config signoff/mavote.toml
@@ -210,26 +211,39 @@ proc command_block {arguments} {
 }
 
 # A kit cell is extracted from the kit's layout first. A library cell
-# takes the netlist that views extracted.
-proc command_upset {arguments} {
+# takes the netlist that views extracted. Under signoff the netlist is
+# signoff's own.
+proc extracted_cell {cell usage} {
     global root config env
-    set cell [lindex $arguments 0]
     if {$cell eq "" || [string match -* $cell]} {
-        fail "usage: upset CELL --node NODE|all \[--corner NAME\]"
+        fail "usage: $usage"
     }
     if {$cell ni [library_cells] && ![kit_cell $cell]} {
         fail "unknown cell '$cell' (library: [join [library_cells] {, }], or a cell of sg13g2_stdcell)"
     }
     require_tools ngspice
-    if {$cell ni [library_cells] && ![info exists env(SIGNOFF_NETLIST)]} {
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        return
+    }
+    if {$cell ni [library_cells]} {
         require_tools signoff
         run "signoff extract ($cell)" signoff extract $config $cell
     }
-    if {![info exists env(SIGNOFF_NETLIST)]
-            && ![file exists [file join $root build extracted $cell.spice]]} {
+    if {![file exists [file join $root build extracted $cell.spice]]} {
         fail "$cell: no build/extracted/$cell.spice (tclsh mavote.tcl views $cell makes it)"
     }
+}
+
+proc command_upset {arguments} {
+    global root
+    extracted_cell [lindex $arguments 0] "upset CELL --node NODE|all \[--corner NAME\]"
     run "upset" tclsh [file join $root scripts upset.tcl] {*}$arguments
+}
+
+proc command_compare {arguments} {
+    global root
+    extracted_cell [lindex $arguments 0] "compare CELL \[--corner NAME\] \[--lib\]"
+    run "compare" tclsh [file join $root scripts compare.tcl] {*}$arguments
 }
 
 proc kit_cell {cell} {
@@ -270,8 +284,9 @@ switch -- $command {
     block   { command_block $arguments }
     tracks  { run "tracks" python3 [file join $root scripts free_tracks.py] {*}$arguments }
     upset   { command_upset $arguments }
+    compare { command_compare $arguments }
     default {
-        fail "unknown command '$command' (draw, views, check, char, verilog, block, tracks, upset)"
+        fail "unknown command '$command' (draw, views, check, char, verilog, block, tracks, upset, compare)"
     }
 }
 } message options]

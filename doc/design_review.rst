@@ -263,9 +263,12 @@ yet built.
      - high
      - Sizing against the kit in the comparison environment, with the
        aims of the plan.
-     - Not built. The comparison rows at both CI corners (pending row
-       plan:study:kit_comparison). The block's hold slack at typ and slow
-       is printed by ``tclsh mavote.tcl block`` in CI.
+     - The comparison rows (cmp_FIGURE_CELL, benches cmp_mav_cbff_1 and
+       cmp_sg13g2_dfrbp_1) print both cells at both CI corners in every
+       signoff run, and doc/datasheet.rst quotes them. The resize itself
+       is not done (pending row plan:cell:mav_cbff_1_sizes). The block's
+       hold slack at typ and slow is printed by ``tclsh mavote.tcl
+       block`` in CI.
    * - R18
      - Removing the cross-coupled load M2 from both views passes every
        check, and the charge that flips the cell falls from 25 to 30 fC
@@ -285,7 +288,11 @@ yet built.
      - medium
      - The comparison bench runs once at the Liberty's first grid point
        and is compared with the Liberty.
-     - Not built. Pending row plan:study:kit_comparison.
+     - tests/compare.test compare-liberty-first runs the bench at the
+       Liberty's first grid point at typ against the committed Liberty.
+       CQ agrees within 1%, and setup and hold within 4 ps except setup
+       for falling data, 6.2 ps apart (listed miss, pending row
+       plan:check:liberty_setup_fall).
 
 4 Findings of the review of the repair plan
 ===========================================
@@ -349,5 +356,5 @@ Section 3.
      - medium
      - Unmet aims are stated in the datasheet beside the comparison
        table, never as pending rows.
-     - Not built. Pending row plan:doc:datasheet; no pending row names a
-       sizing aim.
+     - doc/datasheet.rst gives each aim beside the comparison table,
+       met or not. No pending row names a sizing aim.

@@ -7,6 +7,7 @@
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder char session.tcl]
 source [file join $script_folder .. bench run_deck.tcl]
+source [file join $script_folder char netlist.tcl]
 
 namespace eval upset {
     variable root [file dirname $::script_folder]
@@ -55,96 +56,7 @@ proc upset::fail {message} {
     return -code error -errorcode UPSET $message
 }
 
-# ------------------------------------------------------------------
-# netlist
-# ------------------------------------------------------------------
-# The subcircuit of cell: its ports, its lines (continuations joined)
-# and the nets that its devices touch, in lower case.
-proc upset::read_cell {path cell} {
-    if {![file isfile $path]} {
-        fail "no netlist at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
 
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    set inside 0
-    set ports {}
-    set body {}
-    set ended 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                set inside 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} break
-                    lappend ports $word
-                }
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set ended 1
-            break
-        }
-        if {$first eq ".subckt"} {
-            fail "$path: subcircuit $cell holds another subcircuit"
-        }
-        lappend body $line
-    }
-    if {!$inside} {
-        fail "$path holds no subcircuit $cell"
-    }
-    if {!$ended} {
-        fail "$path: subcircuit $cell has no .ends"
-    }
-
-    set nets [dict create]
-    foreach port $ports {
-        dict set nets [string tolower $port] 1
-    }
-    foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] in {* .}} continue
-        foreach net [device_nets $path $words] {
-            dict set nets [string tolower $net] 1
-        }
-    }
-    return [dict create ports $ports body $body nets [dict keys $nets]]
-}
-
-proc upset::device_nets {path words} {
-    set kind [string tolower [string index [lindex $words 0] 0]]
-    set positional {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} break
-        lappend positional $word
-    }
-    switch -- $kind {
-        x { set nets [lrange $positional 0 end-1] }
-        m { set nets [lrange $positional 0 3] }
-        c - r - l - v - i - d - b - f - h { set nets [lrange $positional 0 1] }
-        e - g { set nets [lrange $positional 0 3] }
-        default {
-            fail "$path: cannot read the device line '[join $words]'"
-        }
-    }
-    if {![llength $nets]} {
-        fail "$path: device line '[join $words]' has no nets"
-    }
-    return $nets
-}
 
 # Net of the cell that a node name means, whatever its case
 proc upset::net_of {cell node} {
@@ -446,32 +358,20 @@ proc upset::least {values} {
 # session
 # ------------------------------------------------------------------
 proc upset::measure {folder header netlist cell_name nodes vdd} {
-    set cell [read_cell $netlist $cell_name]
+    set cell [netlist::read_cell $netlist $cell_name]
     set nets [dict create]
     foreach node $nodes {
         dict set nets $node [net_of $cell $node]
     }
     set hits [hits $nodes]
 
+    variable ngspice
     file mkdir $folder
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        fail "no ngspice start-up file at $init"
-    }
-    file copy -force $init [file join $folder .spiceinit]
     set deck [file join $folder upset.sp]
     write_deck $deck $header $netlist $cell_name $cell $hits
-
-    variable ngspice
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {session::open_session $folder $ngspice} session]} {
-        fail $session
-    }
+    set session [netlist::session $folder $ngspice]
     set status [catch {
-        if {[catch {
-            session::values [session::send session \
-                [list "set num_threads=1" "source [file normalize $deck]"]] {}
-        } message]} {
+        if {[catch {session::values [session::send session [list "source [file normalize $deck]"]] {}} message]} {
             fail $message
         }
         set charges [critical session $hits $nets $vdd]
@@ -488,17 +388,6 @@ proc upset::measure {folder header netlist cell_name nodes vdd} {
     return $table
 }
 
-proc upset::corner_header {name} {
-    if {[catch {deck::corner $name} corner]} {
-        fail $corner
-    }
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set header [join [list \
-        ".lib $models mos_[dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"] \n]
-    return [list $header [dict get $corner vdd]]
-}
 
 # ------------------------------------------------------------------
 # report
@@ -561,7 +450,7 @@ proc upset::write_report {path cell_name command netlist tables nodes} {
     set most [format %g $top]
     set lines [list \
         "# Critical charge of $cell_name" "" \
-        "Written by `$command` from [relative $netlist], one ngspice session a corner." \
+        "Written by `$command` from [netlist::relative $netlist], one ngspice session a corner." \
         "" \
         "Each storage node of the extracted netlist takes a current of\
         Q / (tau1 - tau2) * (exp(-t/tau1) - exp(-t/tau2)), with tau1 = $tau1_ps ps and\
@@ -585,15 +474,6 @@ proc upset::write_report {path cell_name command netlist tables nodes} {
     close $handle
 }
 
-proc upset::relative {path} {
-    variable root
-    set path [file normalize $path]
-    set prefix [file normalize $root]/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
-}
 
 # ------------------------------------------------------------------
 # command line
@@ -705,7 +585,7 @@ proc upset::main {arguments} {
     }
     set tables {}
     foreach corner $corners {
-        lassign [corner_header $corner] header vdd
+        lassign [netlist::corner_header $corner] header vdd
         set start [clock milliseconds]
         set table [measure [file join $root build upset $cell_name $corner] $header $netlist \
             $cell_name $nodes $vdd]
@@ -714,12 +594,12 @@ proc upset::main {arguments} {
         puts [table_text $table $nodes]
     }
     write_report $report $cell_name $command $netlist $tables $nodes
-    puts "upset: wrote [relative $report]"
+    puts "upset: wrote [netlist::relative $report]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {upset::main $::argv} message options]} {
-        if {[dict get $options -errorcode] ne "UPSET"} {
+        if {[dict get $options -errorcode] ni {UPSET NETLIST}} {
             set message "internal error: [dict get $options -errorinfo]"
         }
         puts stderr "upset: $message"

@@ -82,7 +82,7 @@ test unknown-command {an unknown command fails and names it} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy frobnicate
-} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block, tracks, upset)}}
+} -result {1 {mavote: unknown command 'frobnicate' (draw, views, check, char, verilog, block, tracks, upset, compare)}}
 
 test unknown-cell {an unknown cell fails and names it} -setup {
     set copy [scratch_copy]
@@ -113,6 +113,18 @@ test upset-no-netlist {upset of a library cell before its views fails and names 
 } -body {
     mavote $copy upset mav_cbff_1 --node all
 } -result {1 {mavote: mav_cbff_1: no build/extracted/mav_cbff_1.spice (tclsh mavote.tcl views mav_cbff_1 makes it)}}
+
+test compare-usage {compare without a cell fails with its usage} -setup {
+    set copy [scratch_copy]
+} -body {
+    mavote $copy compare
+} -result {1 {mavote: usage: compare CELL [--corner NAME] [--lib]}}
+
+test compare-unknown-cell {compare of a cell in neither the library nor the kit fails} -setup {
+    set copy [scratch_copy]
+} -body {
+    lindex [mavote $copy compare nokit_dff_1] 0
+} -result 1
 
 test missing-mag {a missing .mag fails and leaves no partial view} -setup {
     set copy [scratch_copy]

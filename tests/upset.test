@@ -79,12 +79,11 @@ proc signoff_command {folder args} {
 proc toy_trial {folder charge} {
     set dir [file join $::work $folder]
     file mkdir $dir
-    set cell [upset::read_cell $::toy upset_toy]
+    set cell [netlist::read_cell $::toy upset_toy]
     set hits [upset::hits S]
     set deck [file join $dir upset.sp]
     upset::write_deck $deck ".param vdd=1.2" $::toy upset_toy $cell $hits
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set session [session::open_session $dir]
+    set session [netlist::session $dir]
     session::send session [list "source $deck"]
     set charges [lmap hit $hits {
         expr {[dict get $hit state] ? $charge : -$charge}
@@ -145,19 +144,19 @@ test upset-level-limits {a node just inside and just past each rail band} -body 
 # netlist
 # ------------------------------------------------------------------
 test upset-netlist-missing {a missing netlist fails} -body {
-    upset::read_cell [file join $work none.spice] upset_toy
+    netlist::read_cell [file join $work none.spice] upset_toy
 } -returnCodes error -match glob -result {no netlist at *}
 
 test upset-netlist-unclosed {a subcircuit with no .ends fails} -body {
-    upset::read_cell [file join $cases upset_garbled.spice] upset_garbled
+    netlist::read_cell [file join $cases upset_garbled.spice] upset_garbled
 } -returnCodes error -match glob -result {*has no .ends}
 
 test upset-netlist-other-cell {a netlist without the cell fails} -body {
-    upset::read_cell $toy mav_cbff_1
+    netlist::read_cell $toy mav_cbff_1
 } -returnCodes error -match glob -result {*holds no subcircuit mav_cbff_1}
 
 test upset-netlist-nets {the nets of the toy cell, ports and inner nets} -body {
-    lsort [dict get [upset::read_cell $toy upset_toy] nets]
+    lsort [dict get [netlist::read_cell $toy upset_toy] nets]
 } -result {clk d q s vdd vss}
 
 test upset-node-unknown {a node that the netlist lacks fails} -body {
@@ -165,11 +164,11 @@ test upset-node-unknown {a node that the netlist lacks fails} -body {
 } -result {1 {the netlist has no net 'N'}}
 
 test upset-node-case {a node name matches its net whatever the case} -body {
-    upset::net_of [upset::read_cell $toy upset_toy] S
+    upset::net_of [netlist::read_cell $toy upset_toy] S
 } -result s
 
 test upset-hit-copy {the copy takes the charge out of the net through vhit} -body {
-    set text [upset::hit_copy toy_hit [upset::read_cell $toy upset_toy] s]
+    set text [upset::hit_copy toy_hit [netlist::read_cell $toy upset_toy] s]
     list [regexp -line {^vhit s hit_s 0$} $text] \
         [regexp -line {^bhit hit_s VSS i = v\(hitq\)\*8.33333e-06\*} $text] \
         [regexp -line {^\.subckt toy_hit CLK D Q VDD VSS hitq td=1n$} $text]
