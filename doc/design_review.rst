@@ -278,7 +278,7 @@ yet built.
      - The upset bench of signoff/mavote.toml, rows qcrit_NODE_qSTATE_typ
        and _slow with floors of 90% of the redrawn cell's charges, and
        the fault tests/faults/m2_removed.patch, which fails
-       qcrit_sb_q0_typ (46.0 fC falls to 22.6 fC at typ) in every
+       qcrit_sb_q0_typ (46.0 fC against 22.6 fC without M2 at typ) in every
        signoff run. The rows are split by stored state, because the
        least over both states hides the weaker SB.
    * - R19

@@ -41,8 +41,9 @@ and the same hits move QN through M19, M20 and M21 or through M18.
 
 The table below gives the least critical charge of each storage node
 over D and clock phase, for each stored state, in fC. The figures of
-mav_cbff_1 are those that ``signoff sim signoff/mavote.toml upset``
-printed for the redrawn cell (30 sites). Those of sg13g2_dfrbp_1 are from
+mav_cbff_1 are those that ``signoff run signoff/mavote.toml`` printed for
+the redrawn cell (30 sites) in ``bash .ci/run`` of commits dced6aa and
+e737cf3, which agree to the last digit. Those of sg13g2_dfrbp_1 are from
 reports/upset/sg13g2_dfrbp_1.md, written by
 ``tclsh mavote.tcl upset sg13g2_dfrbp_1 --node all`` on the kit's layout
 as ``signoff extract`` reads it. The full tables, with every state, data
@@ -77,8 +78,9 @@ upset.qcrit_qi_q1). Each figure has a binding row at each corner with a
 floor of 90% of the value above, so that a resize or a lost device that
 weakens a latch fails.
 
-The rows are split by stored state. Removing the cross-coupled load M2
-lowers SB's charge with Q = 0 from 46.0 to 22.6 fC at typ, while SB with
+The rows are split by stored state. The command run on the extracted
+netlist with the line of M2 deleted gave 22.6 fC for SB with Q = 0 at
+typ, against 46.0 fC, while SB with
 Q = 1 (23.6 fC) is held by the sense pair and hardly changes. The least
 over both states would fall only from 23.6 to 22.6 fC, above a 90%
 floor. The fault tests/faults/m2_removed.patch removes M2 from the

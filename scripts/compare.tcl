@@ -71,21 +71,8 @@ proc compare::inverter {} {
 
 proc compare::dut_ports {cell slot supply} {
     variable ties
-    set nets {}
-    foreach port [dict get $cell ports] {
-        set key [string tolower $port]
-        if {![dict exists $ties $key]} {
-            fail "port $port has no tie in the comparison bench"
-        }
-        switch -- [dict get $ties $key] {
-            clock  { lappend nets ck$slot }
-            data   { lappend nets d$slot }
-            output { lappend nets q$slot }
-            open   { lappend nets qb$slot }
-            supply { lappend nets $supply }
-            ground { lappend nets 0 }
-        }
-    }
+    set nets [netlist::tie $cell $ties [list clock ck$slot data d$slot output q$slot \
+        open qb$slot supply $supply ground 0] "comparison bench"]
     foreach net [list ck$slot d$slot q$slot] {
         if {$net ni $nets} {
             fail "the subcircuit lacks a clock, data or output port"
@@ -287,7 +274,10 @@ proc compare::outcome {result value vdd settled any} {
     if {$any} {
         set settled 1e9
     }
-    return [search::outcome $vdd [dict get $result final] $value $cq $settled]
+    if {[catch {search::outcome $vdd [dict get $result final] $value $cq $settled} outcome]} {
+        fail $outcome
+    }
+    return $outcome
 }
 
 # probes of search::together: one run for every search still going
@@ -306,7 +296,10 @@ proc compare::probes {parameters} {
             continue
         }
         lassign $search kind value any
-        lappend outcomes [outcome $result $value $vdd [dict get $settled $value] $any]
+        if {[catch {outcome $result $value $vdd [dict get $settled $value] $any} outcome]} {
+            fail "$kind probe of D = $value at [format %.4f [lindex $probe 2]] ns: $outcome"
+        }
+        lappend outcomes $outcome
     }
     return $outcomes
 }
@@ -415,7 +408,10 @@ proc compare::timing {supply with_lib} {
 proc compare::least_latency {probes results value vdd} {
     set latencies {}
     foreach probe $probes result $results {
-        if {[outcome $result $value $vdd 1 1] eq "captured"} {
+        if {[catch {outcome $result $value $vdd 1 1} outcome]} {
+            fail "D to Q sweep of D = $value at [format %.4f [lindex $probe 2]] ns: $outcome"
+        }
+        if {$outcome eq "captured"} {
             lappend latencies [list [expr {[dict get $result output] - [dict get $result data]}] \
                 [lindex $probe 2]]
         }

@@ -116,21 +116,8 @@ proc upset::hits {nodes} {
 
 proc upset::instance_ports {cell index data} {
     variable ties
-    set nets {}
-    foreach port [dict get $cell ports] {
-        set key [string tolower $port]
-        if {![dict exists $ties $key]} {
-            fail "port $port has no tie in the upset bench"
-        }
-        switch -- [dict get $ties $key] {
-            clock  { lappend nets clk }
-            data   { lappend nets $data }
-            output { lappend nets q$index }
-            load   { lappend nets qb$index }
-            supply { lappend nets vdd }
-            ground { lappend nets 0 }
-        }
-    }
+    set nets [netlist::tie $cell $ties [list clock clk data $data output q$index \
+        load qb$index supply vdd ground 0] "upset bench"]
     if {"q$index" ni $nets} {
         fail "the subcircuit has no Q port"
     }

@@ -112,7 +112,7 @@ test compare-wrong-level {a Q at the other rail is no capture} -body {
 
 test compare-mid-level {a Q left between the rails fails} -body {
     compare::outcome [result 0.6 5.0 4.9 5.2] 1 1.2 0.1 0
-} -returnCodes error -match glob -result {Q left at 0.600 V*}
+} -returnCodes error -errorCode COMPARE -match glob -result {Q left at 0.600 V*}
 
 test compare-least-first {the least D to Q, smaller first} -body {
     compare::least_latency {{setup 1 0.1} {setup 1 0.2}} \
@@ -216,5 +216,23 @@ test compare-liberty-first {CQ within 2% and setup and hold within 5 ps of the L
     }
     set found
 } -result {}
+
+# D falling 52 to 58 ps after a 1 is sampled violates hold. A user
+# expects Q at a rail 2 ns later, at either value, with CLK still high.
+test compare-hold-violation-rail {a hold violation leaves Q at a rail on the schematic netlist} -body {
+    set schematic [file join $root spice mav_cbff_1.spice]
+    open_deck violation $schematic mav_cbff_1 4 0
+    set status [catch {
+        compare::timing_run {{hold 1 0.052} {hold 1 0.054} {hold 1 0.056} {hold 1 0.058}} 1.2 0
+    } results]
+    close_deck
+    if {$status} {
+        error $results
+    }
+    lmap result $results {
+        set final [dict get $result final]
+        expr {$final > 0.12 && $final < 1.08}
+    }
+} -result {0 0 0 0}
 
 cleanupTests

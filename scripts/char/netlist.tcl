@@ -123,6 +123,20 @@ proc netlist::relative {path} {
     return $path
 }
 
+# Nets of the cell's ports in order. ties maps a port, in lower case,
+# to a role, and nets maps each role to the net that it takes.
+proc netlist::tie {cell ties nets bench} {
+    set connected {}
+    foreach port [dict get $cell ports] {
+        set key [string tolower $port]
+        if {![dict exists $ties $key]} {
+            fail "port $port has no tie in the $bench"
+        }
+        lappend connected [dict get $nets [dict get $ties $key]]
+    }
+    return $connected
+}
+
 # A run folder with the kit's ngspice start-up file, and a session in it
 proc netlist::session {folder {command {ngspice -p}}} {
     file mkdir $folder

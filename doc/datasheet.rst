@@ -1,0 +1,223 @@
+..
+   ------------------------------------------------------------------
+   datasheet.rst   mavote cells beside the kit's flip-flop
+   ------------------------------------------------------------------
+
+================
+mavote datasheet
+================
+
+1 mav_cbff_1 beside sg13g2_dfrbp_1
+==================================
+
+mav_cbff_1 is a positive-edge D flip-flop built on the single-ended
+conditional-bridging sense-amplifier flip-flop (CBFF-S). It is 30 sites
+wide (14.40 um by 3.78 um, 54.43 um2), against 29 sites (52.62 um2) for
+sg13g2_dfrbp_1. Its device sizes are those of the first drawing. The
+resize against the kit has not been done yet.
+
+Both cells are measured on the netlists that ``signoff extract`` gives
+from their layouts, in the environment of Section IV of "Low-Power
+High-Speed Sense-Amplifier-Based Flip-Flops With Conditional Bridging".
+D and CLK each pass two sg13g2_inv_1 from ideal sources. The last
+inverter of D (VDD_D), the last inverter of CLK (VDD_CK) and the
+flip-flop (VDD_INT) have supplies of their own, and Q drives four
+sg13g2_inv_1. RESET_B of sg13g2_dfrbp_1 is tied to VDD_INT. Times are at
+the flip-flop's pins, at 50% of the supply. Setup and hold are the data
+arrival at which CQ grows by 10% over its settled value, and the least D
+to Q is found in two sweeps of eight probes each around the setup time.
+Hold is named by the data edge that follows the clock edge.
+
+The figures below are those that ``signoff run signoff/mavote.toml``
+printed in ``bash .ci/run`` of commit e737cf3 (rows cmp_FIGURE_CELL).
+
+.. list-table:: Timing in ps
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - mav, typ
+     - kit, typ
+     - ratio
+     - mav, slow
+     - kit, slow
+     - ratio
+   * - CQ, Q rising
+     - 147.6
+     - 196.8
+     - 0.75
+     - 237.6
+     - 311.0
+     - 0.76
+   * - CQ, Q falling
+     - 266.5
+     - 190.9
+     - 1.40
+     - 435.2
+     - 308.7
+     - 1.41
+   * - setup, D rising
+     - 1.3
+     - 159.4
+     -
+     - 1.7
+     - 272.2
+     -
+   * - setup, D falling
+     - 38.8
+     - 143.3
+     -
+     - 63.6
+     - 236.3
+     -
+   * - hold, D rising
+     - 129.6
+     - -20.4
+     -
+     - 218.1
+     - -19.7
+     -
+   * - hold, D falling
+     - 107.6
+     - -31.8
+     -
+     - 175.9
+     - -43.2
+     -
+   * - least D to Q, D rising
+     - 162.4
+     - 373.3
+     - 0.44
+     - 261.5
+     - 610.9
+     - 0.43
+   * - least D to Q, D falling
+     - 330.4
+     - 352.2
+     - 0.94
+     - 539.8
+     - 574.1
+     - 0.94
+
+The power table gives the mean of VDD_D + VDD_CK + VDD_INT at 250 MHz
+over ten cycles, in uW, with D changing halfway through the clock's low
+phase or halfway through its high phase. The split over the three
+supplies is in signoff's table.
+
+.. list-table:: Power in uW
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Data
+     - mav, typ
+     - kit, typ
+     - ratio
+     - mav, slow
+     - kit, slow
+     - ratio
+   * - 1111100000, D in CLK low
+     - 9.87
+     - 9.89
+     - 1.00
+     - 7.89
+     - 7.93
+     - 0.99
+   * - 1111100000, D in CLK high
+     - 10.45
+     - 9.97
+     - 1.05
+     - 8.36
+     - 8.00
+     - 1.05
+   * - 1010, D in CLK low
+     - 16.33
+     - 18.96
+     - 0.86
+     - 13.00
+     - 15.24
+     - 0.85
+   * - 1010, D in CLK high
+     - 19.02
+     - 19.39
+     - 0.98
+     - 15.16
+     - 15.59
+     - 0.97
+   * - all zero
+     - 7.86
+     - 7.59
+     - 1.04
+     - 6.28
+     - 6.10
+     - 1.03
+
+Of the power of mav_cbff_1 with 1111100000 at typ, VDD_CK takes 3.43 uW
+against 1.96 uW for the kit and VDD_D 0.32 uW against 0.15 uW, because
+the pins load their drivers more. VDD_INT is 6.12 uW against 7.78 uW.
+
+2 Sizing aims
+=============
+
+The sizing aims of the plan are reported here, met or not. They are no
+pass marks. The pin capacitances are the committed Liberty's (largest
+of rise and fall) against the kit's Liberty, and the other figures come
+from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Aim
+     - typ
+     - slow
+     - Met
+   * - worst CQ no slower than the kit's worst
+     - 266.5 against 196.8 ps (1.35)
+     - 435.2 against 311.0 ps (1.40)
+     - no
+   * - least D to Q on the worse data edge at most 0.75 of the kit's
+     - 330.4 against 373.3 ps (0.89)
+     - 539.8 against 610.9 ps (0.88)
+     - no
+   * - hold at most 50 ps on both data edges
+     - 129.6 and 107.6 ps
+     - 218.1 and 175.9 ps
+     - no
+   * - D capacitance at most three times the kit's
+     - 11.57 against 1.68 fF (6.9)
+     - 11.49 against 1.59 fF (7.2)
+     - no
+   * - CLK capacitance at most twice the kit's
+     - 7.59 against 2.97 fF (2.6)
+     - 7.41 against 2.79 fF (2.7)
+     - no
+   * - power at 1111100000 no more than the kit's
+     - 1.00 (D in CLK low), 1.05 (D in CLK high)
+     - 0.99 and 1.05
+     - in CLK low only
+   * - area at most 30 sites
+     - 30 sites
+     -
+     - yes
+
+The slow falling Q is set by the path through RB, M6, M8 and M9 and then
+M18 into the output inverter, and the hold by the time the sense stage
+takes to decide after the clock edge. The D pin drives the input pair,
+the data inverter, M16 and M20 directly, and the CLK pin drives both
+precharge devices, the foot M9 and M19, which sets both pin loads.
+
+Past the hold limit the cell does not always settle. On the schematic
+netlist at typ, D falling 52 to 58 ps after a 1 is sampled leaves QN
+near 0.61 V and Q between 0.44 and 0.55 V 2 ns later, with CLK still
+high. SB and RB have decided and CBG is high, but M20 turns off before
+QN has fallen. The extracted netlist gives a pulse on Q instead (tests/
+compare.test, compare-hold-violation-rail, a listed miss). The resize
+must keep QN driven through such a late data edge.
+
+3 Critical charge
+=================
+
+The least charge of each storage node that flips Q is given in the
+upset document, Section 2, for both cells at both CI corners. The
+weakest node of mav_cbff_1 takes 14.2 fC at typ (QN, Q = 0, CLK low),
+against 15.5 fC for the master node of sg13g2_dfrbp_1.
