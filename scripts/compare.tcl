@@ -2,7 +2,7 @@
 # compare.tcl   flip-flop beside the kit in the paper's environment
 # ------------------------------------------------------------------
 # Usage: tclsh scripts/compare.tcl CELL [--corner NAME] [--netlist FILE]
-#            [--lib]
+#            [--dir FOLDER] [--lib]
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder char session.tcl]
@@ -582,15 +582,16 @@ proc compare::print_figures {figures} {
 # command line
 # ------------------------------------------------------------------
 proc compare::main {arguments} {
-    set usage "usage: compare.tcl CELL ?--corner NAME? ?--netlist FILE? ?--lib?"
+    set usage "usage: compare.tcl CELL ?--corner NAME? ?--netlist FILE? ?--dir FOLDER? ?--lib?"
     set cell_name ""
     set corner typ_1p20V_25C
     set netlist ""
+    set dir ""
     set lib 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            --corner - --netlist {
+            --corner - --netlist - --dir {
                 if {![llength $arguments]} {
                     fail "$word takes a value"
                 }
@@ -632,7 +633,10 @@ proc compare::main {arguments} {
         set netlist [file join $netlist::root build extracted $cell_name.spice]
     }
     lassign [netlist::corner_header $corner] header
-    set folder [file join $netlist::root build compare $cell_name $corner[expr {$lib ? "_lib" : ""}]]
+    set folder $dir
+    if {$folder eq ""} {
+        set folder [file join $netlist::root build compare $cell_name $corner[expr {$lib ? "_lib" : ""}]]
+    }
     set start [clock milliseconds]
     print_figures [measure $folder $header $netlist $cell_name $lib]
     puts [format "compare: %s %s %.1f s" $cell_name $corner \

@@ -168,6 +168,26 @@ test shapes-no-landing "a pin net that has no Metal1" -body {
     route shapes $wide [file join $work wide.json] --pins C
 } -result {1 {route.py: pin C has no room for a landing on a Metal2 track}}
 
+# A landing on Metal1 that does not join the pin's net must not be
+# drawn, so the landing is chosen again on the net itself.
+test shapes-floating-landing "a landing that floats free of its net" -body {
+    set routes [file join $work wide.json]
+    set handle [open $routes]
+    set text [string trim [read $handle]]
+    close $handle
+    set floating [file join $work floating.json]
+    write_file $floating [string map [list {"A": [} {"A": [[["m", 5, 1.675], ["l", 5, 1.675]], }] $text]
+    set good [lindex [route shapes $wide $routes --pins A] 1]
+    set result [route shapes $wide $floating --pins A]
+    list [lindex $result 0] [expr {[lsort [split [lindex $result 1] \n]] eq [lsort [split $good \n]]}]
+} -result {0 1}
+
+test tree-unjoined "a terminal that its route does not reach" -body {
+    set path [write_file [file join $work unjoined.json] \
+        {{"A": [[["m", 0, 0.63], ["m", 0, 0.97]], [["m", 0, 0.97], ["l", 0, 0.97]], [["m", 6, 2.72], ["m", 6, 3.08]]]}}]
+    route shapes $wide $path --pins A
+} -match glob -result {1 {route.py: route does not join *}}
+
 test shapes-outside "a route node outside the grid" -body {
     set path [write_file [file join $work outside.json] {{"A": [[["m", 9, 0.63], ["m", 10, 0.63]]]}}]
     lindex [route shapes $wide $path --pins A] 0

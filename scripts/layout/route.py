@@ -719,13 +719,34 @@ LOW_PAD      = 0.53     # Via1 pad centre on an n contact
 HIGH_PAD     = 3.18     # Via1 pad centre on a p contact
 
 
-def tree(edges, keep):
-    """Edges of one net cut to a tree, with bare branches removed."""
+def reach(edges, starts):
+    """Nodes joined to any of starts by edges."""
     graph = defaultdict(set)
     for a, b in edges:
         graph[a].add(b)
         graph[b].add(a)
-    start = next((node for node in sorted(keep) if node in graph), None)
+    seen = {node for node in starts if node in graph}
+    queue = sorted(seen)
+    while queue:
+        node = queue.pop(0)
+        for other in sorted(graph[node] - seen):
+            seen.add(other)
+            queue.append(other)
+    return seen
+
+
+def tree(edges, keep):
+    """Edges of one net cut to a tree, with bare branches removed.
+
+    The tree grows from a terminal, never from a pin landing, because a
+    landing on a loop that floats free of the net would take the net's
+    place. A node of keep that the tree does not reach is an error.
+    """
+    graph = defaultdict(set)
+    for a, b in edges:
+        graph[a].add(b)
+        graph[b].add(a)
+    start = next((node for node in sorted(keep) if node in graph and node[0] != "l"), None)
     if start is None:
         return []
     seen, kept, queue = {start}, set(), [start]
@@ -736,6 +757,9 @@ def tree(edges, keep):
                 seen.add(other)
                 kept.add((node, other))
                 queue.append(other)
+    missed = sorted(node for node in keep if node in graph and node not in seen)
+    if missed:
+        raise RouteError(f"route does not join {[list(node) for node in missed]} to the rest of its net")
     while True:
         degree = defaultdict(int)
         for a, b in kept:
@@ -983,10 +1007,16 @@ def grow(columns, routes):
 def landings(columns, routes, pins):
     """A pin landing for each pin net, on a lane of its own."""
     adjacent = build(columns)
+    ends = terminals(columns)
     found = {}
     for pin in pins:
+        # a landing on a loop that floats free of the net is dropped
+        edges = [tuple(map(tuple, edge)) for edge in routes.get(pin, ())]
+        joined = reach([edge for edge in edges if "l" not in (edge[0][0], edge[1][0])], ends.get(pin, ()))
+        routes[pin] = [edge for edge in edges
+                       if not any(node[0] == "l" and ("m",) + node[1:] not in joined for node in edge)]
         held = owners(columns, routes)
-        chosen = [node for edge in routes.get(pin, ()) for node in map(tuple, edge) if node[0] == "l"]
+        chosen = [node for edge in routes[pin] for node in edge if node[0] == "l"]
         for node in sorted(held):
             if chosen:
                 break

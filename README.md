@@ -50,7 +50,7 @@ The command line is `tclsh mavote.tcl`. Every command writes into `build/` and e
 | `check CELL` | runs `signoff run signoff/mavote.toml --only drc,lvs,logic` and returns its verdict |
 | `tracks [LEF ...]` | counts the inner Metal2 and Metal3 tracks that no pin or obstruction of each cell closes |
 | `upset CELL --node NODE\|all [--corner NAME]` | finds the critical charge of storage nodes by injection into the extracted netlist and writes reports/upset/CELL.md (both CI corners unless one is named); a kit cell such as sg13g2_dfrbp_1 is extracted from the kit's layout first |
-| `compare CELL [--corner NAME] [--lib]` | measures CQ, setup, hold, least D to Q and supply power of a flip-flop in the environment of the reference document's Section IV (with `--lib`, at the Liberty's first grid point instead) and prints them; signoff runs it beside sg13g2_dfrbp_1 |
+| `compare CELL [--corner NAME] [--dir FOLDER] [--lib]` | measures CQ, setup, hold, least D to Q and supply power of a flip-flop in the environment of the reference document's Section IV (with `--lib`, at the Liberty's first grid point instead) and prints them; signoff runs it beside sg13g2_dfrbp_1 |
 
 Note that `check` judges every listed cell, because signoff cannot select one, so its best verdict is `SIGNOFF PARTIAL`.
 
