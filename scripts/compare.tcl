@@ -390,8 +390,8 @@ proc compare::timing {supply with_lib} {
                 [expr {($first + 1) * $sweep_points - 1}]]
             set latency [least_latency $points $range $value $vdd]
             lassign $latency best at
-            if {$sweep == 0 && $at == [lindex $points 0 2]} {
-                fail "the least D to Q for D = $value lies at or below the sweep's first probe"
+            if {$sweep == 0} {
+                inside_sweep $points $at $value
             }
             lappend least $best
             lappend windows [list [expr {$at - $step}] [expr {$at + $step}]]
@@ -401,6 +401,14 @@ proc compare::timing {supply with_lib} {
     dict set figures dq_rise $dq_rise
     dict set figures dq_fall $dq_fall
     return $figures
+}
+
+# The least D to Q of the first sweep must lie above its first probe,
+# or the true least may lie below the sweep.
+proc compare::inside_sweep {probes at value} {
+    if {$at <= [lindex $probes 0 2]} {
+        fail "the least D to Q for D = $value lies at or below the sweep's first probe"
+    }
 }
 
 # Least D to Q (ns) over the captured probes of a sweep, with the

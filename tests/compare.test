@@ -124,6 +124,14 @@ test compare-least-second {the least D to Q, smaller second} -body {
         [list [result 1.2 5.0 4.8 5.2] [result 1.2 5.0 4.9 5.2]] 1 1.2
 } -result {0.2999999999999998 0.2}
 
+test compare-sweep-first {a least D to Q at the sweep's first probe fails} -body {
+    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11}} 0.10 1
+} -returnCodes error -result {the least D to Q for D = 1 lies at or below the sweep's first probe}
+
+test compare-sweep-second {a least D to Q at the sweep's second probe passes} -body {
+    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11}} 0.11 1
+} -result {}
+
 test compare-least-none {a sweep with no capture fails} -body {
     compare::least_latency {{setup 1 0.1}} [list [result 0.0 5.0 4.9 ""]] 1 1.2
 } -returnCodes error -match glob -result {no probe of the D to Q sweep captured 1}
