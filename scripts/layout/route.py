@@ -738,15 +738,15 @@ def reach(edges, starts):
 def tree(edges, keep):
     """Edges of one net cut to a tree, with bare branches removed.
 
-    The tree grows from a terminal, never from a pin landing, because a
-    landing on a loop that floats free of the net would take the net's
-    place. A node of keep that the tree does not reach is an error.
+    A node of keep that the tree does not reach is an error, so a pin
+    landing on a loop that floats free of the net (landings drops such
+    a landing first) can never take the net's place.
     """
     graph = defaultdict(set)
     for a, b in edges:
         graph[a].add(b)
         graph[b].add(a)
-    start = next((node for node in sorted(keep) if node in graph and node[0] != "l"), None)
+    start = next((node for node in sorted(keep) if node in graph), None)
     if start is None:
         return []
     seen, kept, queue = {start}, set(), [start]
