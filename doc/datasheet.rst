@@ -211,8 +211,12 @@ netlist at typ, D falling 52 to 58 ps after a 1 is sampled leaves QN
 near 0.61 V and Q between 0.44 and 0.55 V 2 ns later, with CLK still
 high. SB and RB have decided and CBG is high, but M20 turns off before
 QN has fallen. The extracted netlist gives a pulse on Q instead (tests/
-compare.test, compare-hold-violation-rail, a listed miss). The resize
-must keep QN driven through such a late data edge.
+compare.test, compare-hold-violation-rail, a listed miss). A routing of
+the same placement that closes 10 Metal2 tracks instead of 13 moves the
+behaviour into the extracted cell: the characteriser's hold probe for
+falling data at a clock slew of 0.516 ns left Q at 0.62 V at typ and
+0.51 V at slow and stopped both corners, so that routing is not drawn.
+The resize must keep QN driven through such a late data edge.
 
 3 Critical charge
 =================

@@ -216,6 +216,14 @@ Jumpers                     9, closing tracks 1, 4 to 6, 15 to 19,
                             22 and 25 to 27
 ==========================  ==========================================
 
+A single solve of the same placement with the pin landings asked for
+(``route.py solve P --tracks 10 --margin 2 --pins CLK,D,Q --solver
+cadical``, about 250 s) closes 10 tracks with seven jumpers (71% free),
+and its drawing passes signoff's drc, lvs, lef and abutment checks. Its
+extracted cell stops the characteriser, because a hold probe for falling
+data leaves Q between the rails (datasheet, Section 2), so it is not
+the committed drawing.
+
 An earlier placement with p devices in the first and last columns failed
 the abutment check (pSD.b), because the pSD that Magic grows around a
 p device near a side is stepped against a neighbour's pSD band. In this
