@@ -211,12 +211,16 @@ netlist at typ, D falling 52 to 58 ps after a 1 is sampled leaves QN
 near 0.61 V and Q between 0.44 and 0.55 V 2 ns later, with CLK still
 high. SB and RB have decided and CBG is high, but M20 turns off before
 QN has fallen. The extracted netlist gives a pulse on Q instead (tests/
-compare.test, compare-hold-violation-rail, a listed miss). A routing of
-the same placement that closes 10 Metal2 tracks instead of 13 moves the
+compare.test, compare-hold-violation-rail, a listed miss). Two routings
+that close fewer Metal2 tracks (layout document, Section 5.1) move the
 behaviour into the extracted cell: the characteriser's hold probe for
-falling data at a clock slew of 0.516 ns left Q at 0.62 V at typ and
-0.51 V at slow and stopped both corners, so that routing is not drawn.
-The resize must keep QN driven through such a late data edge.
+falling data at a clock slew of 0.516 ns leaves Q between the rails at
+both CI corners, so neither is drawn. QN stays at the level of QI plus a
+threshold, because the keeper M22 pulls it towards SB through a pmos,
+and that level lies above the trip of I1, so M23 never turns on. A wider
+MI1P (0.8 um) moves the trip above it at typ, but at slow one probe
+still ends at 0.82 V. The fix must keep QN driven through such a late
+data edge.
 
 3 Critical charge
 =================

@@ -216,13 +216,19 @@ Jumpers                     9, closing tracks 1, 4 to 6, 15 to 19,
                             22 and 25 to 27
 ==========================  ==========================================
 
+Two routings close fewer tracks, and neither is the committed drawing.
 A single solve of the same placement with the pin landings asked for
 (``route.py solve P --tracks 10 --margin 2 --pins CLK,D,Q --solver
-cadical``, about 250 s) closes 10 tracks with seven jumpers (71% free),
-and its drawing passes signoff's drc, lvs, lef and abutment checks. Its
-extracted cell stops the characteriser, because a hold probe for falling
-data leaves Q between the rails (datasheet, Section 2), so it is not
-the committed drawing.
+cadical``, about 250 s) closes 10 tracks with seven jumpers (71% free).
+Moving the spare column that follows ``c A SB`` to follow ``c RB RB``
+sets the CBG and D jumper columns on the track grid, and the same
+command with ``--tracks 9`` (about 75 s) then closes 8 tracks with six
+jumpers, 26 of 34 free (76%). No routing below 8 was found. Both
+drawings pass signoff's drc, lvs, lef and abutment checks, but the
+extracted cell of each stops the characteriser at both CI corners: the
+hold probe for falling data at a clock slew of 0.516 ns leaves Q at
+0.62 to 0.64 V (typ) and 0.51 to 0.54 V (slow), the weakness of the
+datasheet, Section 2. The 76% figure waits for that fix.
 
 An earlier placement with p devices in the first and last columns failed
 the abutment check (pSD.b), because the pSD that Magic grows around a
