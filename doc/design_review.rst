@@ -275,12 +275,12 @@ yet built.
        to 17 to 20 fC.
      - medium
      - A critical-charge floor for each storage node of mav_cbff_1.
-     - The upset bench of signoff/mavote.toml, rows qcrit_NODE_qSTATE_typ
-       and _slow with floors of 90% of the redrawn cell's charges, and
-       the fault tests/faults/m2_removed.patch, which fails
-       qcrit_sb_q0_typ (46.0 fC against 22.6 fC without M2 at typ) in every
-       signoff run. The rows are split by stored state, because the
-       least over both states hides the weaker SB.
+     - The upset bench of signoff/mavote.toml, rows
+       qcrit_NODE_qSTATE_PHASE_typ and _slow with floors of 90% of the
+       redrawn cell's charges, and the fault tests/faults/m2_removed.patch,
+       which fails qcrit_sb_q0_high_typ (46.0 fC against 22.6 fC without
+       M2 at typ) in every signoff run. The rows are split by stored state
+       and clock phase (finding V1).
    * - R19
      - The Liberty's setup for falling data is 28 ps (typ) and 76 ps
        (slow) shorter than a separate bench finds at the same grid
@@ -288,11 +288,12 @@ yet built.
      - medium
      - The comparison bench runs once at the Liberty's first grid point
        and is compared with the Liberty.
-     - tests/compare.test compare-liberty-first runs the bench at the
-       Liberty's first grid point at typ against the committed Liberty.
-       CQ agrees within 1%, and setup and hold within 4 ps except setup
-       for falling data, 6.2 ps apart (listed miss, pending row
-       plan:check:liberty_setup_fall).
+     - tests/compare.test compare-liberty-CORNER-FIGURE runs the bench
+       at the Liberty's first grid point at both CI corners against the
+       committed Liberty, one test for each figure. CQ agrees within 2%,
+       and hold within 5 ps. Setup is 6.2 ps apart for falling data at
+       typ, and 7.0 and 11.7 ps apart for rising and falling data at slow
+       (listed misses, pending row plan:check:liberty_setup).
 
 4 Findings of the review of the repair plan
 ===========================================
@@ -358,3 +359,80 @@ Section 3.
        table, never as pending rows.
      - doc/datasheet.rst gives each aim beside the comparison table,
        met or not. No pending row names a sizing aim.
+
+5 Findings of the review of the upset and comparison work
+=========================================================
+
+The upset command, the critical-charge rows, the comparison bench and
+the datasheet were reviewed by a reviewer who had not built them, with
+runs on the extracted cell. The table below gives each finding as for
+Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Rows that take the least over D and clock phase pass a latch
+       made weaker in one phase. M18 cut to 0.15 um lowers QN with
+       Q = 0 and CLK high from 44.9 to 25.5 fC, while QN's least stays at
+       14.0 fC against a floor of 12.74 fC.
+     - high
+     - One row for each node, stored state and clock phase, taken as the
+       least over D, each with a 90% floor.
+     - The 22 rows qcrit_NODE_qSTATE_PHASE_typ and _slow. A fault that
+       shrinks M18 in both views is not added.
+   * - V2
+     - The Liberty comparison ran only at typ and in one test, a listed
+       miss, so any other figure could drift unseen. At slow setup is
+       7.0 ps (rising) and 11.7 ps (falling) apart.
+     - high
+     - The comparison at both CI corners, one test for each figure.
+     - tests/compare.test compare-liberty-CORNER-FIGURE, with the three
+       setup gaps as listed misses and in plan:check:liberty_setup.
+   * - V3
+     - After a hit on QN with CLK high and D changed, QN is left
+       undriven and Q drifts between the rails (0.62 V 10 ns after a
+       26 fC hit with CLK held high), which a 5 ns clock never shows.
+     - medium
+     - A hit case with a long high phase and a bound on the time Q
+       spends between the rails, and a resize that keeps QN driven.
+     - Not built. Stated in the upset document, Section 3, and in the
+       pending row plan:bench:upset_tmr.
+   * - V4
+     - The command stops on X, Y, Z, A, N1 and N2, which sit between the
+       rails at some hits, though Section 5 of the plan counts X and Y
+       as storage nodes and the TMR bench must hit every one.
+     - medium
+     - A rule for a node between the rails, such as both polarities and
+       the lower charge.
+     - Not built. Pending row plan:bench:upset_tmr.
+   * - V5
+     - The printed figures were tested only on a toy whose charges are
+       all equal, so a change that printed the last entry instead of the
+       least still passed.
+     - medium
+     - A test of the figures on unequal charges, the least first in one
+       case and last in the other.
+     - tests/upset.test upset-figures-least and upset-figures-none.
+   * - V6
+     - A least D to Q at the last probe of the first sweep passed,
+       although the true least may lie above it.
+     - low
+     - Fail at either end of the sweep.
+     - tests/compare.test compare-sweep-first, -last and -inside. No
+       direct-probe test of the reported least D to Q is added.
+   * - V7
+     - The plan's Sections 9 and 10 still describe one row for each node
+       and a Liberty agreement that is required. The datasheet's power
+       and area aims are not in Section 4 of the plan.
+     - low
+     - Bring the plan in line with the built work.
+     - Not done: the plan is not the project's to edit. Pending row
+       plan:review:architecture.
+

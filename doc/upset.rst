@@ -72,19 +72,30 @@ The weakest of sg13g2_dfrbp_1 is its master node net6 with CLK high
 ======
 
 Under signoff the command runs as the bench ``upset`` on the netlist
-that signoff extracted, at both CI corners, and prints the least charge
-of each node and stored state (figures upset.qcrit_sb_q0 to
-upset.qcrit_qi_q1). Each figure has a binding row at each corner with a
-floor of 90% of the value above, so that a resize or a lost device that
-weakens a latch fails.
+that signoff extracted, at both CI corners. For each node, stored state
+and clock phase it prints the least charge over D (figures such as
+upset.qcrit_sb_q0_high), and a phase in which the node never flips Q at
+500 fC prints nothing. The 11 finite figures of mav_cbff_1 each have a
+binding row at each corner with a floor of 90% of the value that
+``signoff sim signoff/mavote.toml upset`` printed for the redrawn cell.
 
-The rows are split by stored state. The command run on the extracted
-netlist with the line of M2 deleted gave 22.6 fC for SB with Q = 0 at
-typ, against 46.0 fC, while SB with
-Q = 1 (23.6 fC) is held by the sense pair and hardly changes. The least
-over both states would fall only from 23.6 to 22.6 fC, above a 90%
-floor. The fault tests/faults/m2_removed.patch removes M2 from the
-layout and the schematic and must fail row qcrit_sb_q0_typ.
+The rows are split by state and phase because a least taken over either
+hides a weaker latch. The command run on the extracted netlist with the
+line of M2 deleted gave 22.6 fC for SB with Q = 0 and CLK high at typ,
+against 46.0 fC, while SB with Q = 1 (23.6 fC) is held by the sense pair
+and hardly changes, so a least over both states would fall only from
+23.6 to 22.6 fC, above a 90% floor. In the same way a smaller M18 lowers
+QN with Q = 0 and CLK high from 44.9 to 25.5 fC while QN's least, set by
+CLK low, stays at 14.0 fC (a run of the review of this work). The fault
+tests/faults/m2_removed.patch removes M2 from the layout and the
+schematic and must fail row qcrit_sb_q0_high_typ.
+
+The command hits only nodes that sit at a rail at the hit. X, Y, Z, A,
+N1 and N2 sit between 10% and 90% of the supply in some states and
+phases, so they are not in the list and stop the command when named.
+After a hit on QN with CLK high and D changed, QN can be left undriven
+(M18 off, M22's source SB at 0), and Q then drifts between the rails
+until CLK falls. The 5 ns clock of the bench does not show how long.
 
 4 Checks
 ========

@@ -403,11 +403,11 @@ proc compare::timing {supply with_lib} {
     return $figures
 }
 
-# The least D to Q of the first sweep must lie above its first probe,
-# or the true least may lie below the sweep.
+# The least D to Q of the first sweep must lie between its first and
+# last probes, or the true least may lie outside the sweep.
 proc compare::inside_sweep {probes at value} {
-    if {$at <= [lindex $probes 0 2]} {
-        fail "the least D to Q for D = $value lies at or below the sweep's first probe"
+    if {$at <= [lindex $probes 0 2] || $at >= [lindex $probes end 2]} {
+        fail "the least D to Q for D = $value lies at an end of the sweep"
     }
 }
 

@@ -341,6 +341,38 @@ proc upset::least {values} {
     return [tcl::mathfunc::min {*}$numbers]
 }
 
+# Figures of the critical-charge rows: for each node, stored state and
+# clock phase the least over D (qcrit_sb_q0_high), where one is finite.
+# A node and state with no finite charge in either phase is an error.
+proc upset::figures {table nodes} {
+    variable phases
+    variable top
+    set figures [dict create]
+    foreach node $nodes {
+        foreach state {0 1} {
+            set found 0
+            foreach {phase -} $phases {
+                set values {}
+                foreach entry $table {
+                    if {[dict get $entry node] eq $node && [dict get $entry state] == $state
+                            && [dict get $entry phase] eq $phase} {
+                        lappend values [dict get $entry value]
+                    }
+                }
+                set value [least $values]
+                if {![string match >* $value]} {
+                    dict set figures qcrit_[string tolower $node]_q${state}_$phase $value
+                    set found 1
+                }
+            }
+            if {!$found} {
+                fail "$node held Q = $state at [format %g $top] fC in every case, so it has no critical charge"
+            }
+        }
+    }
+    return $figures
+}
+
 # ------------------------------------------------------------------
 # session
 # ------------------------------------------------------------------
@@ -389,27 +421,28 @@ proc upset::format_charge {value} {
 proc upset::table_text {table nodes} {
     variable phases
     variable data
-    set lines [list \
-        "| Node | D | Q = 0, CLK = 1 | Q = 0, CLK = 0 | Q = 1, CLK = 1 | Q = 1, CLK = 0 |" \
-        "|---|---|---|---|---|---|"]
-    set least_lines [list "| Node | Q = 0 | Q = 1 |" "|---|---|---|"]
+    set head "| Node | D | Q = 0, CLK = 1 | Q = 0, CLK = 0 | Q = 1, CLK = 1 | Q = 1, CLK = 0 |"
+    set lines [list $head "|---|---|---|---|---|---|"]
     foreach node $nodes {
-        set values {0 {} 1 {}}
-        foreach input $data {
+        foreach input [concat $data least] {
             set row [list $node $input]
             foreach state {0 1} {
                 foreach {phase -} $phases {
-                    set entry [entry $table $node $state $input $phase]
-                    lappend row "[format_charge [dict get $entry value]] (at [dict get $entry level])"
-                    dict lappend values $state [dict get $entry value]
+                    if {$input eq "least"} {
+                        set values [lmap other $data {
+                            dict get [entry $table $node $state $other $phase] value
+                        }]
+                        lappend row [format_charge [least $values]]
+                    } else {
+                        set entry [entry $table $node $state $input $phase]
+                        lappend row "[format_charge [dict get $entry value]] (at [dict get $entry level])"
+                    }
                 }
             }
             lappend lines "| [join $row { | }] |"
         }
-        lappend least_lines "| $node | [format_charge [least [dict get $values 0]]]\
-            | [format_charge [least [dict get $values 1]]] |"
     }
-    return [join [concat $lines [list ""] $least_lines] \n]
+    return [join $lines \n]
 }
 
 proc upset::entry {table node state input phase} {
@@ -449,9 +482,9 @@ proc upset::write_report {path cell_name command netlist tables nodes} {
         [format %g [expr {$load * 1e15}]] fF, has flipped when it crosses VDD/2 after the\
         hit. The charge is found by bisection between 0 and $most fC in $steps steps\
         ($resolution fC), and the table gives the least charge that flipped Q, in fC.\
-        \"> $most\" means that Q held at $most fC. The second table of each corner gives\
-        the least of each node and stored state, which the critical-charge rows of\
-        signoff hold."]
+        \"> $most\" means that Q held at $most fC. The rows marked least give the\
+        least over D, which the critical-charge rows of signoff hold where it is\
+        finite."]
     foreach {corner table} $tables {
         lappend lines "" "## $corner" "" [table_text $table $nodes]
     }
@@ -536,20 +569,8 @@ proc upset::main {arguments} {
         close $handle
         set table [measure [file join $::env(SIGNOFF_DIR) upset] $header $::env(SIGNOFF_NETLIST) \
             $cell_name $nodes $::env(SIGNOFF_VDD)]
-        foreach node $nodes {
-            foreach state {0 1} {
-                set values {}
-                foreach entry $table {
-                    if {[dict get $entry node] eq $node && [dict get $entry state] == $state} {
-                        lappend values [dict get $entry value]
-                    }
-                }
-                set value [least $values]
-                if {[string match >* $value]} {
-                    fail "$node held Q = $state at $top fC in every case, so it has no critical charge"
-                }
-                puts "qcrit_[string tolower $node]_q$state = [format %.2f $value]"
-            }
+        dict for {name value} [figures $table $nodes] {
+            puts "$name = [format %.2f $value]"
         }
         return
     }

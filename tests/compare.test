@@ -13,7 +13,6 @@ set cases   [file join $here cases]
 set work    [file join $root build tests compare]
 set toy     [file join $cases compare_toy.spice]
 set cell    [file join $root build extracted mav_cbff_1.spice]
-set liberty [file join $root lib typ_1p20V_25C mav_cbff_1.lib]
 file delete -force $work
 file mkdir $work
 
@@ -125,11 +124,15 @@ test compare-least-second {the least D to Q, smaller second} -body {
 } -result {0.2999999999999998 0.2}
 
 test compare-sweep-first {a least D to Q at the sweep's first probe fails} -body {
-    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11}} 0.10 1
-} -returnCodes error -result {the least D to Q for D = 1 lies at or below the sweep's first probe}
+    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11} {setup 1 0.12}} 0.10 1
+} -returnCodes error -result {the least D to Q for D = 1 lies at an end of the sweep}
 
-test compare-sweep-second {a least D to Q at the sweep's second probe passes} -body {
-    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11}} 0.11 1
+test compare-sweep-last {a least D to Q at the sweep's last probe fails} -body {
+    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11} {setup 1 0.12}} 0.12 0
+} -returnCodes error -result {the least D to Q for D = 0 lies at an end of the sweep}
+
+test compare-sweep-inside {a least D to Q at an inner probe passes} -body {
+    compare::inside_sweep {{setup 1 0.10} {setup 1 0.11} {setup 1 0.12}} 0.11 1
 } -result {}
 
 test compare-least-none {a sweep with no capture fails} -body {
@@ -209,21 +212,33 @@ test compare-finer-step {settled CQ with a 2 ps step is within 1 ps of the bench
 } -result {1 1}
 
 # The bench at the Liberty's first grid point (ideal ramps of 18.6 ps,
-# 1 fF), against the committed Liberty of the same netlist
-test compare-liberty-first {CQ within 2% and setup and hold within 5 ps of the Liberty} -constraints extracted -body {
-    set bench [compare::measure [file join $work lib] [typ_header] $cell mav_cbff_1 1]
-    set committed [liberty_first $liberty]
-    set found {}
-    foreach name {cq_rise cq_fall setup_rise setup_fall hold_rise hold_fall} {
-        set ours [expr {1000.0 * [dict get $bench $name]}]
-        set theirs [dict get $committed $name]
-        set limit [expr {[string match cq_* $name] ? 0.02 * $theirs : 5.0}]
-        if {abs($ours - $theirs) > $limit} {
-            lappend found [format "%s %.1f against %.1f ps" $name $ours $theirs]
-        }
+# 1 fF), against the committed Liberty of the same netlist, one test for
+# each corner and figure
+set first_point {}
+proc bench_first {corner} {
+    global first_point
+    if {![dict exists $first_point $corner]} {
+        set header [lindex [netlist::corner_header $corner] 0]
+        dict set first_point $corner \
+            [compare::measure [file join $::work lib_$corner] $header $::cell mav_cbff_1 1]
     }
-    set found
-} -result {}
+    return [dict get $first_point $corner]
+}
+
+foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+    foreach name {cq_rise cq_fall setup_rise setup_fall hold_rise hold_fall} {
+        set limit [expr {[string match cq_* $name] ? "2%" : "5 ps"}]
+        test compare-liberty-[lindex [split $corner _] 0]-$name \
+            "$name within $limit of the committed Liberty at $corner" -constraints extracted -body {
+            set ours [expr {1000.0 * [dict get [bench_first $corner] $name]}]
+            set theirs [dict get [liberty_first [file join $root lib $corner mav_cbff_1.lib]] $name]
+            set limit [expr {[string match cq_* $name] ? 0.02 * $theirs : 5.0}]
+            if {abs($ours - $theirs) > $limit} {
+                format "%.1f against %.1f ps" $ours $theirs
+            }
+        } -result {}
+    }
+}
 
 # D falling 52 to 58 ps after a 1 is sampled violates hold. A user
 # expects Q at a rail 2 ns later, at either value, with CLK still high.

@@ -120,6 +120,33 @@ test upset-least-garbled {a word that is no charge fails} -body {
     upset::least {4.2 fast}
 } -returnCodes error -match glob -result {'fast' is not a charge}
 
+# A table of one node with unequal charges: for Q = 0 the least over D
+# is the held entry, for Q = 1 the changed one, and CLK low with Q = 1
+# never flips.
+proc figure_table {} {
+    set table {}
+    foreach {state input phase value} {
+        0 held    high 30.0   0 changed high 40.0
+        0 held    low  12.0     0 changed low  {> 500}
+        1 held    high 25.0     1 changed high 20.0
+        1 held    low  {> 500}  1 changed low  {> 500}
+    } {
+        lappend table [dict create node SB state $state data $input phase $phase value $value level 1]
+    }
+    return $table
+}
+
+test upset-figures-least {the least over D in both orders, and no figure for a phase that never flips} -body {
+    upset::figures [figure_table] SB
+} -result {qcrit_sb_q0_high 30.0 qcrit_sb_q0_low 12.0 qcrit_sb_q1_high 20.0}
+
+test upset-figures-none {a stored state with no finite charge fails} -body {
+    set table [lmap entry [figure_table] {
+        expr {[dict get $entry state] ? [dict replace $entry value {> 500}] : $entry}
+    }]
+    upset::figures $table SB
+} -returnCodes error -match glob -result {SB held Q = 1 at 500 fC in every case*}
+
 test upset-rails-limits {Q just inside and just past 10% and 90% of the supply} -body {
     lmap share {0.09 0.11 0.89 0.91} {upset::between_rails [expr {$share * 1.2}] 1.2}
 } -result {0 1 1 0}
@@ -267,7 +294,7 @@ test upset-report {the report gives the command, the corner and the table} -body
         [string match "*`tclsh mavote.tcl upset upset_toy --node S --corner typ_1p20V_25C`*" $text] \
         [string match "*## typ_1p20V_25C*" $text] \
         [regexp -line {^\| S \| held \| 6\.1 \(at 0\) \| 6\.1 \(at 0\) \| 6\.1 \(at 1\) \| 6\.1 \(at 1\) \|$} $text] \
-        [regexp -line {^\| S \| 6\.1 \| 6\.1 \|$} $text]
+        [regexp -line {^\| S \| least \| 6\.1 \| 6\.1 \| 6\.1 \| 6\.1 \|$} $text]
 } -result {0 1 1 1 1}
 
 test upset-report-max {a range below the trip gives "> MAX" in every entry} -body {
@@ -278,10 +305,12 @@ test upset-report-max {a range below the trip gives "> MAX" in every entry} -bod
         [string match "*--max 5.9`*" $text]
 } -result {1 1}
 
-test upset-signoff-figures {under signoff the least charge of each stored state is printed} -body {
+test upset-signoff-figures {under signoff the least over D of each state and phase is printed} -body {
     signoff_command signoff upset_toy --node S
-} -result {0 {qcrit_s_q0 = 6.10
-qcrit_s_q1 = 6.10}}
+} -result {0 {qcrit_s_q0_high = 6.10
+qcrit_s_q0_low = 6.10
+qcrit_s_q1_high = 6.10
+qcrit_s_q1_low = 6.10}}
 
 test upset-signoff-held {under signoff a node that never flips Q fails} -body {
     signoff_command held upset_toy --node S --max 5.9

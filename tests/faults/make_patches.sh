@@ -72,7 +72,7 @@ sed -i '/^XM2 /d' "$work/b/spice/mav_cbff_1.spice"
     printf '%s\n' 'deliberate test bug: the cross-coupled load M2 of mav_cbff_1 is removed in' \
         'the layout (its channel painted as poly) and in the schematic, so lvs still' \
         'passes while SB at 1 is held only by the precharge and the sense pair.' \
-        'spec:qcrit_sb_q0_typ must fail.' \
+        'spec:qcrit_sb_q0_high_typ must fail.' \
         'Written by tests/faults/make_patches.sh.' ''
     pair mag/mav_cbff_1.mag
     pair spice/mav_cbff_1.spice
