@@ -363,10 +363,14 @@ Section 3.
 5 Findings of the review of the upset and comparison work
 =========================================================
 
-The upset command, the critical-charge rows, the comparison bench and
-the datasheet were reviewed by a reviewer who had not built them, with
-runs on the extracted cell. The table below gives each finding as for
-Section 3.
+A helper that had not built them read scripts/upset.tcl,
+scripts/compare.tcl, scripts/char/netlist.tcl, their tests, the upset
+and comparison entries of signoff/mavote.toml, the M2 fault, the upset
+document, the reports and the datasheet against the plan, and ran the
+upset and comparison commands and both test files on the extracted
+cell, some on copies with device widths changed. The table below gives
+each finding as for Section 3. Findings V1, V2, V5 and V6 were mended
+after it, and the table names what covers them now.
 
 .. list-table::
    :header-rows: 1
