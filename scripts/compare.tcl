@@ -121,9 +121,7 @@ proc compare::write_deck {path header netlist cell_name cell slots lib} {
         lappend lines {*}[slot_lines $cell_name $cell $slot $lib]
     }
     lappend lines .end
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    netlist::write_text $path [join $lines \n]
 }
 
 # ------------------------------------------------------------------
@@ -287,7 +285,7 @@ proc compare::probes {parameters} {
     variable vdd
     variable lib
     set probes [lmap search $searches parameter $parameters {
-        expr {$parameter eq "" ? "" : [list {*}[lrange $search 0 1] $parameter]}
+        expr {$parameter eq "" ? "" : [list {*}$search $parameter]}
     }]
     set outcomes {}
     foreach probe $probes search $searches result [timing_run $probes $vdd $lib] {
@@ -295,8 +293,8 @@ proc compare::probes {parameters} {
             lappend outcomes ""
             continue
         }
-        lassign $search kind value any
-        if {[catch {outcome $result $value $vdd [dict get $settled $value] $any} outcome]} {
+        lassign $search kind value
+        if {[catch {outcome $result $value $vdd [dict get $settled $value] 0} outcome]} {
             fail "$kind probe of D = $value at [format %.4f [lindex $probe 2]] ns: $outcome"
         }
         lappend outcomes $outcome
@@ -331,7 +329,7 @@ proc compare::timing {supply with_lib} {
     dict set figures cq_fall [dict get $settled 0]
 
     # setup and hold at 10% CQ growth
-    set searches {{setup 1 0} {setup 0 0} {hold 1 0} {hold 0 0}}
+    set searches {{setup 1} {setup 0} {hold 1} {hold 0}}
     lassign $limits lower upper
     set saved $search::resolution
     set search::resolution 0.001
@@ -342,17 +340,17 @@ proc compare::timing {supply with_lib} {
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "SEARCH"} {
-            fail "search of [lrange [lindex $searches [lindex $code 1]] 0 1]: $found"
+            fail "search of [lindex $searches [lindex $code 1]]: $found"
         }
         return -options $options $found
     }
 
     # pin-level times of the boundary probes
-    set boundary [timing_run [lmap search [lrange $searches 0 3] parameter [lrange $found 0 3] {
-        list {*}[lrange $search 0 1] $parameter
+    set boundary [timing_run [lmap search $searches parameter $found {
+        list {*}$search $parameter
     }] $vdd $lib]
     # a hold probe that captures 1 ends with D falling
-    foreach search [lrange $searches 0 3] result $boundary \
+    foreach search $searches result $boundary \
             name {setup_rise setup_fall hold_fall hold_rise} {
         set clock [dict get $result clock]
         set data [dict get $result data]
@@ -629,9 +627,7 @@ proc compare::main {arguments} {
                 fail "$name is not set"
             }
         }
-        set handle [open $::env(SIGNOFF_HEADER)]
-        set header [read $handle]
-        close $handle
+        set header [netlist::read_text $::env(SIGNOFF_HEADER)]
         print_figures [measure [file join $::env(SIGNOFF_DIR) compare] $header \
             $::env(SIGNOFF_NETLIST) $cell_name $lib]
         return

@@ -10,8 +10,6 @@ source [file join $script_folder .. bench run_deck.tcl]
 source [file join $script_folder char netlist.tcl]
 
 namespace eval upset {
-    variable root [file dirname $::script_folder]
-
     # injected current, Q / (tau1 - tau2) * (exp(-t/tau1) - exp(-t/tau2))
     variable tau1 150e-12
     variable tau2 30e-12
@@ -171,9 +169,7 @@ proc upset::write_deck {path header netlist cell_name cell hits} {
         }
     }
     lappend lines .end
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    netlist::write_text $path [join $lines \n]
 }
 
 # ------------------------------------------------------------------
@@ -489,9 +485,7 @@ proc upset::write_report {path cell_name command netlist tables nodes} {
         lappend lines "" "## $corner" "" [table_text $table $nodes]
     }
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    netlist::write_text $path [join $lines \n]
 }
 
 
@@ -499,7 +493,7 @@ proc upset::write_report {path cell_name command netlist tables nodes} {
 # command line
 # ------------------------------------------------------------------
 proc upset::main {arguments} {
-    variable root
+    set root $netlist::root
     variable storage
     variable top
     set usage "usage: upset.tcl CELL --node NODE|all ?--corner NAME? ?--netlist FILE? ?--report FILE? ?--max FC?"
@@ -564,9 +558,7 @@ proc upset::main {arguments} {
         if {[llength $corners] && $corners ne [list $::env(SIGNOFF_CORNER)]} {
             fail "--corner [join $corners] differs from signoff's corner $::env(SIGNOFF_CORNER)"
         }
-        set handle [open $::env(SIGNOFF_HEADER)]
-        set header [read $handle]
-        close $handle
+        set header [netlist::read_text $::env(SIGNOFF_HEADER)]
         set table [measure [file join $::env(SIGNOFF_DIR) upset] $header $::env(SIGNOFF_NETLIST) \
             $cell_name $nodes $::env(SIGNOFF_VDD)]
         dict for {name value} [figures $table $nodes] {

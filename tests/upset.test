@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts upset.tcl]
 
-set root   $::upset::root
+set root   $::netlist::root
 set cases  [file join $here cases]
 set work   [file join $root build tests upset]
 set toy    [file join $cases upset_toy.spice]

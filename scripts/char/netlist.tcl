@@ -10,6 +10,21 @@ proc netlist::fail {message} {
     return -code error -errorcode NETLIST $message
 }
 
+proc netlist::read_text {path} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc netlist::write_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
 # ------------------------------------------------------------------
 # netlist
 # ------------------------------------------------------------------
@@ -19,9 +34,7 @@ proc netlist::read_cell {path cell} {
     if {![file isfile $path]} {
         fail "no netlist at $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
 
     set lines {}
     foreach line [split $text \n] {
