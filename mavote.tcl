@@ -8,7 +8,7 @@
 #        tclsh mavote.tcl block [--baseline]
 #        tclsh mavote.tcl tracks [--positions] [LEF ...]
 #        tclsh mavote.tcl upset CELL --node NODE|all [--corner NAME]
-#        tclsh mavote.tcl compare CELL [--corner NAME] [--lib]
+#        tclsh mavote.tcl compare CELL [--corner NAME] [--lib [--liberty FILE]]
 
 set root   [file dirname [file normalize [info script]]]
 set config signoff/mavote.toml
@@ -242,7 +242,7 @@ proc command_upset {arguments} {
 
 proc command_compare {arguments} {
     global root
-    extracted_cell [lindex $arguments 0] "compare CELL \[--corner NAME\] \[--lib\]"
+    extracted_cell [lindex $arguments 0] "compare CELL \[--corner NAME\] \[--lib \[--liberty FILE\]\]"
     run "compare" tclsh [file join $root scripts compare.tcl] {*}$arguments
 }
 

@@ -440,3 +440,24 @@ after it, and the table names what covers them now.
      - Not done: the plan is not the project's to edit. Pending row
        plan:review:architecture.
 
+6 Finding of the Liberty's hold
+===============================
+
+The Liberty's constraints were compared at their first grid point with
+the cell in both stored states and at both ends of the load range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A stored 1 was lost with D falling 72 to 96 ps after the edge
+       (typ), which met the Liberty's hold of 71.9 ps.
+     - high
+     - Probes keep Q too, clocked in, at 1 fF and 0.3 pF.
+     - Rows lib_setup_rise to lib_hold_rise.

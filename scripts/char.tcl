@@ -14,18 +14,7 @@ namespace eval char {
     variable root [file dirname $script_folder]
     variable config signoff/mavote.toml
 
-    # Nets of each stored state as shares of VDD: the latch (stored), the
-    # sense nodes with CLK high (sensed) and with CLK low (precharged)
-    variable recipes {
-        mav_cbff_1 {
-            clock  CLK
-            data   D
-            output Q
-            stored {0 {QN 1 QI 0} 1 {QN 0 QI 1}}
-            sensed {0 {SB 1 RB 0} 1 {SB 0 RB 1}}
-            precharged {SB 1 RB 1}
-        }
-    }
+    variable recipes $library::recipes
 
     variable header_attributes {
         {delay_model                    bare}
@@ -318,9 +307,122 @@ proc char::pin_power {cell corner pin name slew fastest clock_high leak} {
     return $result
 }
 
-proc char::probe_pair {corner kind data_slew clock_slew settled parameters} {
-    return [bench::constraint_probe ::char::ng $corner $kind $data_slew $clock_slew \
-        $settled $parameters]
+# ------------------------------------------------------------------ constraint searches
+proc char::probe_pair {corner recipe kind data_slew clock_slew fastest load settled histories \
+        parameters {with_kept 1}} {
+    return [bench::constraint_probe ::char::ng $corner $recipe $kind $data_slew $clock_slew \
+        $fastest $load $settled $histories $parameters $with_kept]
+}
+
+# Probes of the searches at the given positions of a pair, the others
+# given no parameter. A probe error names its position in the subset.
+proc char::probe_some {positions probe parameters} {
+    set all {"" ""}
+    foreach position $positions parameter $parameters {
+        lset all $position $parameter
+    }
+    if {[catch {{*}$probe $all} outcomes options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "SEARCH"} {
+            dict set options -errorcode [list SEARCH [lsearch $positions [lindex $code 1]]]
+        }
+        return -options $options $outcomes
+    }
+    return [lmap position $positions {lindex $outcomes $position}]
+}
+
+# Both searches of one grid point at one load with the changing Q
+# alone deciding, as constraint_point's arguments
+proc char::changing_point {point load histories specs} {
+    upvar 1 settled settled
+    lassign $point cell corner recipe kind data_slew clock_slew fastest where
+    set edges [expr {$kind eq "setup" ? {rise fall} : {fall rise}}]
+    set probe [list char::probe_pair $corner $recipe $kind $data_slew $clock_slew $fastest \
+        $load [point_settled $point $load $histories] $histories]
+    return [at_point $cell $corner $kind $edges "$where, changing Q alone" {
+        search::together [list char::probe_alone $probe] $specs
+    }]
+}
+
+proc char::probe_alone {probe parameters} {
+    return [{*}$probe $parameters 0]
+}
+
+# Settled CQ {a cq b cq} of a grid point, load and history of each
+# search, found once and kept in the caller's settled
+proc char::point_settled {point load histories} {
+    upvar 1 settled settled
+    variable ng
+    lassign $point cell corner recipe kind data_slew clock_slew fastest where
+    set cq {}
+    foreach search {a b} history $histories {
+        set key [list $data_slew $clock_slew $load $history]
+        if {![dict exists $settled $key]} {
+            dict set settled $key [step $cell $corner \
+                "settled CLK to Q $where, load [ns $load] pF, history $history" {
+                bench::constraint_settled ng $corner $recipe $data_slew $clock_slew \
+                    $fastest $load $history
+            }]
+        }
+        dict set cq $search [dict get $settled $key $search]
+    }
+    return $cq
+}
+
+# Runs script in the caller; an error names the constraint and grid point
+proc char::at_point {cell corner kind edges where script} {
+    if {[catch {uplevel 1 $script} results options]} {
+        set code [dict get $options -errorcode]
+        set what "${kind}_rising"
+        if {[lindex $code 0] eq "SEARCH"} {
+            append what " [lindex $edges [lindex $code 1]]_constraint"
+        }
+        fail "$cell [dict get $corner name]: $what $where: $results"
+    }
+    return $results
+}
+
+# Both searches of one grid point with the given histories: at the
+# smallest load, then each result probed at the largest load and
+# searched on upwards from it where that load needs more. point is
+# {cell corner recipe kind data_slew clock_slew fastest where}, and
+# the caller's settled keeps the settled CQs found.
+proc char::constraint_point {point smallest largest histories specs upper} {
+    upvar 1 settled settled
+    lassign $point cell corner recipe kind data_slew clock_slew fastest where
+    set edges [expr {$kind eq "setup" ? {rise fall} : {fall rise}}]
+    set probes {}
+    foreach load [list $smallest $largest] {
+        dict set probes $load [list char::probe_pair $corner $recipe $kind $data_slew \
+            $clock_slew $fastest $load [point_settled $point $load $histories] $histories]
+    }
+
+    set results [at_point $cell $corner $kind $edges $where {
+        search::together [dict get $probes $smallest] $specs
+    }]
+    set large [dict get $probes $largest]
+    set outcomes [at_point $cell $corner $kind $edges "$where, largest load" {
+        {*}$large $results
+    }]
+    set positions {}
+    set more_specs {}
+    foreach outcome $outcomes result $results position {0 1} {
+        if {$outcome ne "captured"} {
+            set half [expr {$search::resolution / 2.0}]
+            lappend positions $position
+            lappend more_specs [list [expr {$result + $half}] $half $result $upper]
+        }
+    }
+    if {[llength $positions]} {
+        set subset [lmap position $positions {lindex $edges $position}]
+        set more [at_point $cell $corner $kind $subset "$where, largest load" {
+            search::together [list char::probe_some $positions $large] $more_specs
+        }]
+        foreach position $positions result $more {
+            lset results $position $result
+        }
+    }
+    return $results
 }
 
 # ------------------------------------------------------------------ one cell
@@ -430,43 +532,60 @@ proc char::characterise {cell corner kit netlist} {
     }
     proc_power_tables
 
-    # setup and hold
-    set settled [dict create]
-    foreach slew $clock_slews {
-        set point [step $cell $corner "settled $clock to $output at $clock slew [ns $slew] ns" {
-            bench::clock_edge ng $corner $slew $bench::cq_load 0 0 0
-        }]
-        dict set settled $slew [dict create a [dict get $point rise_delay] \
-            b [dict get $point fall_delay]]
+    # setup and hold, from a clocked-in state with Q changing and Q kept,
+    # searched at the smallest load; each result is then probed at the
+    # largest load and searched on upwards where that load needs more.
+    # Each data edge takes the history in which the changing Q alone
+    # needs the longer constraint at the first grid point.
+    set smallest_load [tcl::mathfunc::min {*}$loads]
+    set largest_load [tcl::mathfunc::max {*}$loads]
+    set deck [file join [dict get $ng folder] ${cell}_constraint.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [step $cell $corner "constraint bench" {
+        bench::deck $cell $corner $netlist $recipe $bench::constraint_instances
+    }]
+    close $handle
+    step $cell $corner "loading $deck" {
+        session::values [session::send ng [list "remcirc" "source [file normalize $deck]"]] {}
     }
     set constraints [dict create]
+    set settled [dict create]
     foreach kind {setup hold} edges {{rise fall} {fall rise}} default {0.05 0.0} {
         set found(rise) [dict create]
         set found(fall) [dict create]
+        set chosen {}
         for {set i 0} {$i < [llength $data_slews]} {incr i} {
             set data_slew [lindex $data_slews $i]
             for {set j 0} {$j < [llength $clock_slews]} {incr j} {
                 set clock_slew [lindex $clock_slews $j]
-                set reach [expr {[bench::ramp $data_slew] + [bench::ramp $clock_slew] + 1.0}]
+                set where "at data slew [ns $data_slew] ns, clock slew [ns $clock_slew] ns"
+                lassign [bench::constraint_bounds $kind $data_slew $clock_slew] lower upper
                 set specs {}
                 foreach edge $edges {
                     set seed [seed $found($edge) $i $j $data_slews $clock_slews $default]
                     set halfwidth [expr {$i == 0 && $j == 0 ? 0.1 : 0.01}]
-                    lappend specs [list $seed $halfwidth [expr {-$reach}] $reach]
+                    set seed [expr {min($upper, max($lower, $seed))}]
+                    lappend specs [list $seed $halfwidth $lower $upper]
                 }
-                set probe [list char::probe_pair $corner $kind $data_slew $clock_slew \
-                    [dict get $settled $clock_slew]]
-                if {[catch {search::together $probe $specs} results options]} {
-                    set code [dict get $options -errorcode]
-                    set what "${kind}_rising"
-                    if {[lindex $code 0] eq "SEARCH"} {
-                        append what " [lindex $edges [lindex $code 1]]_constraint"
+                set point [list $cell $corner $recipe $kind $data_slew $clock_slew $fastest $where]
+
+                # the kept Q would hide which history the changing Q needs
+                if {$i == 0 && $j == 0} {
+                    set runs {}
+                    foreach history {high low} {
+                        lappend runs [changing_point $point $smallest_load \
+                            [list $history $history] $specs]
                     }
-                    fail "$cell [dict get $corner name]: $what at data slew [ns $data_slew] ns,\
-                        clock slew [ns $clock_slew] ns: $results"
+                    set chosen [lmap high [lindex $runs 0] low [lindex $runs 1] {
+                        expr {$low > $high ? "low" : "high"}
+                    }]
                 }
+                set results [constraint_point $point $smallest_load $largest_load $chosen \
+                    $specs $upper]
+                # to the femtosecond, so that a bisection's rounding error
+                # near 0 is not written as 3.5e-18 ns
                 foreach edge $edges result $results {
-                    dict set found($edge) $i,$j $result
+                    dict set found($edge) $i,$j [expr {round($result * 1e6) / 1e6}]
                 }
             }
         }
@@ -508,8 +627,6 @@ proc char::characterise {cell corner kit netlist} {
     }
     lappend pins [input_pin $data false $max_transition $pin_capacitance($data) \
         $pin_power($data) $timings]
-    set largest_load [tcl::mathfunc::max {*}$loads]
-    set smallest_load [tcl::mathfunc::min {*}$loads]
     lappend pins [dict create name $output \
         attributes [list {direction output bare} {function IQ string} \
             [list min_capacitance $smallest_load number] \

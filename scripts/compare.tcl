@@ -2,13 +2,16 @@
 # compare.tcl   flip-flop beside the kit in the paper's environment
 # ------------------------------------------------------------------
 # Usage: tclsh scripts/compare.tcl CELL [--corner NAME] [--netlist FILE]
-#            [--dir FOLDER] [--lib]
+#            [--dir FOLDER] [--lib [--liberty FILE]]
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder char session.tcl]
 source [file join $script_folder char search.tcl]
 source [file join $script_folder .. bench run_deck.tcl]
 source [file join $script_folder char netlist.tcl]
+source [file join $script_folder liberty.tcl]
+source [file join $script_folder library.tcl]
+source [file join $script_folder char bench.tcl]
 
 namespace eval compare {
     variable ngspice {ngspice -p}
@@ -24,9 +27,30 @@ namespace eval compare {
     variable max_step    0.01
     variable limits      {-0.5 1.5}
 
-    # Liberty's first grid point: 18.6 ps from 20% to 80%, 1 fF
+    # Liberty's first grid point: 18.6 ps from 20% to 80%, 1 fF, with the
+    # characteriser's histories and their timing before the edge at 5
+    # (bench::constraint_timing). A kept Q starts from the operating point
+    # of its stored state (.ic) with CLK low until that edge.
+    variable lib_slew    0.0186
     variable lib_ramp    [expr {0.0186 / 0.6}]
     variable lib_load    1e-15
+
+    # Every run of the lib mode ends 15 ns after the measured edge. At
+    # 0.3 pF and slow_1p08V_125C, CQ is near 1.5 ns and the slew over
+    # 2 ns. When D leaves just before the hold boundary, SB and RB of
+    # mav_cbff_1 can stay undecided for 4.5 ns after the edge before Q
+    # falls, so a shorter run reads a lost value as kept or captured.
+    # At typ and 1 fF, D falling 74 ps after a captured 1 still leaves Q
+    # high at 7 ns, the end of a Section IV run, and Q is low at 7.1 ns.
+    variable long_stop   20.0
+
+    # setup and hold conditions of the lib mode, each searched for both
+    # data edges: Q changing in history high or low, or kept, at 1 fF or
+    # at max_capacitance
+    variable conditions  {high_small low_small keep_small high_large low_large keep_large}
+    variable keep_band   0.1
+    variable edge_names  {setup,1 setup_rise setup,0 setup_fall hold,1 hold_fall hold,0 hold_rise}
+    variable edge_probes {{setup 1} {setup 0} {hold 1} {hold 0}}
 
     # minimum D to Q: points of each sweep and sweeps, from 50 ps below
     # to 20 ps above the setup time
@@ -111,7 +135,9 @@ proc compare::slot_lines {cell_name cell slot lib} {
     return $lines
 }
 
-proc compare::write_deck {path header netlist cell_name cell slots lib} {
+# stored, where given, is the Q that each slot holds by .ic on its
+# storage nets at the start of every run
+proc compare::write_deck {path header netlist cell_name cell slots lib {stored {}}} {
     set lines [list "* comparison bench of $cell_name" $header \
         ".include \"[file normalize $netlist]\"" [inverter] "vsrc vsrc 0 {vdd}"]
     if {$lib} {
@@ -119,6 +145,22 @@ proc compare::write_deck {path header netlist cell_name cell slots lib} {
     }
     for {set slot 0} {$slot < $slots} {incr slot} {
         lappend lines {*}[slot_lines $cell_name $cell $slot $lib]
+    }
+    if {[llength $stored]} {
+        if {![dict exists $library::recipes $cell_name]} {
+            fail "$cell_name has no storage nets for the lib mode"
+        }
+        set vdd [supply $header]
+        set items {}
+        set slot 0
+        foreach value $stored {
+            foreach {net share} [dict get $library::recipes $cell_name stored $value] {
+                lappend items "v(x$slot.[string tolower $net])=[expr {$share * $vdd}]"
+            }
+            lappend items "v(q$slot)=[expr {$value * $vdd}]"
+            incr slot
+        }
+        lappend lines ".ic [join $items]"
     }
     lappend lines .end
     netlist::write_text $path [join $lines \n]
@@ -129,10 +171,43 @@ proc compare::write_deck {path header netlist cell_name cell slots lib} {
 # ------------------------------------------------------------------
 # The sources are inverted twice on the way to the cell, so they carry
 # the levels that the cell must see.
-proc compare::clock_points {ramp} {
+# When the clock first rises and falls and when a changing D settles
+# (ns), in the lib mode (history low, or high for any other) or in the
+# paper's environment
+proc compare::phases {lib {history high}} {
+    variable edge
+    if {$lib} {
+        variable lib_slew
+        set history [expr {$history eq "low" ? "low" : "high"}]
+        set timing [bench::constraint_timing $lib_slew $lib_slew $lib_slew $history]
+        set first [expr {$edge - [dict get $timing begin] + $bench::start}]
+        return [list $first [expr {$first + [dict get $timing fall] - $bench::start}] \
+            [expr {$first + [dict get $timing move] - $bench::start}]]
+    }
     variable first_edge
     variable clock_fall
+    variable settle
+    return [list $first_edge $clock_fall $settle]
+}
+
+# Search bounds (ns) of the lib mode, those of the characteriser at its
+# first grid point, or of the paper's environment
+proc compare::bounds {lib kind} {
+    variable limits
+    variable lib_slew
+    if {$lib} {
+        return [bench::constraint_bounds $kind $lib_slew $lib_slew]
+    }
+    return $limits
+}
+
+# A kept probe sees the measured edge alone.
+proc compare::clock_points {ramp {history change} {lib 0}} {
     variable edge
+    lassign [phases $lib $history] first_edge clock_fall
+    if {$history eq "keep"} {
+        return [list 0 0 $edge 0 [expr {$edge + $ramp}] 1]
+    }
     return [list 0 0 $first_edge 0 [expr {$first_edge + $ramp}] 1 \
         $clock_fall 1 [expr {$clock_fall + $ramp}] 0 \
         $edge 0 [expr {$edge + $ramp}] 1]
@@ -141,10 +216,30 @@ proc compare::clock_points {ramp} {
 # D of one probe. kind setup: the other value until edge - parameter,
 # then the value. hold: the value from settle to edge + parameter,
 # then the other value. settled: the value from settle on.
-proc compare::data_points {kind value parameter ramp} {
+#
+# With history keep the slot holds the value from the start. hold: the
+# value until edge + parameter, then the other value. setup: the other
+# value until edge - parameter, then the value.
+proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
     variable edge
-    variable settle
+    lassign [phases $lib $history] - - settle
     set other [expr {1 - $value}]
+    if {$history eq "keep"} {
+        switch -- $kind {
+            setup {
+                set time [expr {$edge - $parameter}]
+                return [list 0 $other $time $other [expr {$time + $ramp}] $value]
+            }
+            hold {
+                set time [expr {$edge + $parameter}]
+                return [list 0 $value $time $value [expr {$time + $ramp}] $other]
+            }
+        }
+        fail "unknown kept probe kind '$kind'"
+    }
+    if {$history ni {change high low}} {
+        fail "unknown probe history '$history'"
+    }
     switch -- $kind {
         setup {
             set time [expr {$edge - $parameter}]
@@ -165,41 +260,56 @@ proc compare::data_points {kind value parameter ramp} {
 # ------------------------------------------------------------------
 # timing runs
 # ------------------------------------------------------------------
-# One transient with a probe in each slot, {kind value parameter}, or
-# "" for an idle slot, which holds D settled at 0. Returns for each
-# slot a dict of Q's final level (V) and the times (ns) at which CLK,
-# D and Q cross VDD/2 at the measured edge (Q "" where it does not).
-proc compare::timing_run {probes vdd lib} {
+# One transient with a probe in each slot, {kind value parameter
+# ?history?}, or "" for an idle slot, which holds D settled at 0.
+# Returns for each slot a dict of Q's final level (V) and the times
+# (ns) at which CLK, D and Q cross VDD/2 at the measured edge (Q "" where
+# it does not). A kept probe has no Q time and adds extreme, Q's lowest
+# level (stored 1) or highest level (stored 0) over the whole run. load
+# (F) sets the capacitor on every Q of the deck, and until (ns) ends
+# the run.
+proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
     variable ng
     variable ramp
     variable max_step
     variable lib_ramp
     variable edge
-    variable settle
     variable stop
+    lassign [phases $lib] - - settle
+    if {$until eq ""} {
+        set until $stop
+    }
     set slope [expr {$lib ? $lib_ramp : $ramp}]
     set half [format %.6g [expr {$vdd / 2.0}]]
     set after [seconds [expr {$settle + 0.1}]]
+
     set lines [list "destroy all"]
     set slot 0
     foreach probe $probes {
         if {$probe eq ""} {
             set probe [list settled 0 0]
         }
-        lassign $probe kind value parameter
+        lassign $probe kind value parameter history
+        if {$history eq ""} {
+            set history change
+        }
         lappend lines \
-            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $slope] $vdd]" \
-            "alter @vsd$slot\[pwl\] = [pwl_vector [data_points $kind $value $parameter $slope] $vdd]"
+            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $slope $history $lib] $vdd]" \
+            "alter @vsd$slot\[pwl\] = [pwl_vector [data_points $kind $value $parameter $slope \
+                $history $lib] $vdd]"
+        if {$load ne ""} {
+            lappend lines "alter cl$slot = [format %g $load]"
+        }
         incr slot
     }
-    lappend lines "tran 2p [seconds $stop] 0 [seconds $max_step]"
+    lappend lines "tran 2p [seconds $until] 0 [seconds $max_step]"
 
     set names {}
     set may_fail {}
     set slot 0
     foreach probe $probes {
         if {$probe ne ""} {
-            lassign $probe kind value
+            lassign $probe kind value parameter history
             if {$kind eq "hold"} {
                 set data_edge [expr {$value ? "fall" : "rise"}]
                 set from [seconds [expr {$edge - 0.6}]]
@@ -209,12 +319,20 @@ proc compare::timing_run {probes vdd lib} {
             }
             lappend lines \
                 "meas tran tk$slot when v(ck$slot)=$half rise=1 from=$after" \
-                "meas tran td$slot when v(d$slot)=$half $data_edge=1 from=$from" \
-                "meas tran tq$slot when v(q$slot)=$half [expr {$value ? "rise" : "fall"}]=1 from=$after" \
+                "meas tran td$slot when v(d$slot)=$half $data_edge=1 from=$from"
+            lappend names tk$slot td$slot
+            if {$history eq "keep"} {
+                lappend lines "meas tran qx$slot [expr {$value ? "min" : "max"}] v(q$slot) from=0"
+                lappend names qx$slot
+            } else {
+                lappend lines "meas tran tq$slot when v(q$slot)=$half [expr {$value ? "rise" : "fall"}]=1 from=$after"
+                lappend names tq$slot
+                lappend may_fail tq$slot
+            }
+            lappend lines \
                 "let fq$slot = v(q$slot)\[length(time)-1\]" \
                 "print fq$slot"
-            lappend names tk$slot td$slot tq$slot fq$slot
-            lappend may_fail tq$slot
+            lappend names fq$slot
         }
         incr slot
     }
@@ -231,18 +349,26 @@ proc compare::timing_run {probes vdd lib} {
         if {$probe eq ""} {
             lappend results ""
         } else {
-            set times {}
-            foreach key {tk td tq} {
-                set value [dict get $values $key$slot]
-                lappend times [expr {$value eq "failed" ? "" : $value * 1e9}]
+            set result [dict create final [dict get $values fq$slot]]
+            foreach key {tk td tq} name {clock data output} {
+                set value [expr {[dict exists $values $key$slot] ? [dict get $values $key$slot] : "failed"}]
+                dict set result $name [expr {$value eq "failed" ? "" : $value * 1e9}]
             }
-            lassign $times clock data output
-            lappend results [dict create final [dict get $values fq$slot] \
-                clock $clock data $data output $output]
+            if {[dict exists $values qx$slot]} {
+                dict set result extreme [dict get $values qx$slot]
+            }
+            lappend results $result
         }
         incr slot
     }
     return $results
+}
+
+# Whether a level (V) lies within keep_band of the rail of value
+proc compare::in_band {level value vdd} {
+    variable keep_band
+    set share [expr {$level / $vdd}]
+    return [expr {$value ? $share >= 1.0 - $keep_band : $share <= $keep_band}]
 }
 
 proc compare::seconds {time} {
@@ -278,24 +404,101 @@ proc compare::outcome {result value vdd settled any} {
     return $outcome
 }
 
+# Outcome of a kept probe: captured while Q stays within keep_band of
+# its rail from the first capture to the end of the run and ends there,
+# else not_captured, including a Q left between the rails
+proc compare::keep_outcome {result value vdd} {
+    if {[in_band [dict get $result final] $value $vdd]
+            && [in_band [dict get $result extreme] $value $vdd]} {
+        return captured
+    }
+    return not_captured
+}
+
+# Load (F) and run length (ns) of a condition, "" for the paper's
+# environment
+proc compare::condition_run {condition} {
+    variable lib
+    variable lib_load
+    variable large_load
+    variable long_stop
+    if {!$lib} {
+        return {"" ""}
+    }
+    lassign [split $condition _] history size
+    return [list [expr {$size eq "large" ? $large_load : $lib_load}] $long_stop]
+}
+
+# Figure name of a search {kind value history size}, as setup_rise in
+# the paper's environment or setup_rise_keep_large in the lib mode
+proc compare::search_name {search} {
+    variable lib
+    variable edge_names
+    lassign $search kind value history size
+    set name [dict get $edge_names $kind,$value]
+    if {$lib} {
+        append name _${history}_$size
+    }
+    return $name
+}
+
+# One run for each condition of the probes' searches. Returns the
+# results in the order of the probes.
+proc compare::run_conditions {probes searches} {
+    variable vdd
+    variable lib
+    variable conditions
+    set results [lrepeat [llength $probes] ""]
+    foreach condition $conditions {
+        set indices {}
+        set group {}
+        foreach probe $probes search $searches {
+            if {"[lindex $search 2]_[lindex $search 3]" eq $condition} {
+                lappend indices [llength $group]
+                lappend group $probe
+            } else {
+                lappend indices ""
+            }
+        }
+        if {[lsearch -not -exact $group ""] < 0} {
+            continue
+        }
+        set run [timing_run $group $vdd $lib {*}[condition_run $condition]]
+        set position 0
+        foreach index $indices {
+            if {$index ne ""} {
+                lset results $position [lindex $run $index]
+            }
+            incr position
+        }
+    }
+    return $results
+}
+
 # probes of search::together: one run for every search still going
 proc compare::probes {parameters} {
     variable searches
     variable settled
     variable vdd
-    variable lib
     set probes [lmap search $searches parameter $parameters {
-        expr {$parameter eq "" ? "" : [list {*}$search $parameter]}
+        lassign $search kind value history
+        expr {$parameter eq "" ? "" : [list $kind $value $parameter $history]}
     }]
     set outcomes {}
-    foreach probe $probes search $searches result [timing_run $probes $vdd $lib] {
+    foreach probe $probes search $searches result [run_conditions $probes $searches] {
         if {$probe eq ""} {
             lappend outcomes ""
             continue
         }
-        lassign $search kind value
-        if {[catch {outcome $result $value $vdd [dict get $settled $value] 0} outcome]} {
-            fail "$kind probe of D = $value at [format %.4f [lindex $probe 2]] ns: $outcome"
+        lassign $search kind value history size
+        if {$history eq "keep"} {
+            lappend outcomes [keep_outcome $result $value $vdd]
+            continue
+        }
+        if {[catch {outcome $result $value $vdd [dict get $settled $history $size $value] 0} \
+                outcome]} {
+            fail "$kind probe of D = $value[expr {$size eq "large" ? " at the largest load" : ""}]\
+                at [format %.4f [lindex $probe 2]] ns: $outcome"
         }
         lappend outcomes $outcome
     }
@@ -305,56 +508,116 @@ proc compare::probes {parameters} {
 # ------------------------------------------------------------------
 # timing figures
 # ------------------------------------------------------------------
-# Settled CQ, setup and hold at 10% CQ growth, and the least D to Q of
-# each data edge, in ns at the cell's pins
-proc compare::timing {supply with_lib} {
-    variable limits
-    variable sweep_points
-    variable sweeps
-    variable searches
-    variable settled
-    variable vdd $supply
-    variable lib $with_lib
-
-    set figures {}
-    set settled {}
-    foreach result [timing_run {{settled 1 0} {settled 0 0}} $vdd $lib] value {1 0} {
-        set cq [cq $result]
-        if {$cq eq "" || [outcome $result $value $vdd $cq 0] ne "captured"} {
-            fail "the settled probe did not capture $value"
-        }
-        dict set settled $value $cq
-    }
-    dict set figures cq_rise [dict get $settled 1]
-    dict set figures cq_fall [dict get $settled 0]
-
-    # setup and hold at 10% CQ growth
-    set searches {{setup 1} {setup 0} {hold 1} {hold 0}}
-    lassign $limits lower upper
+# Setup and hold (ns) of the searches, each {kind value history size},
+# at 1 ps, from the pin-level times of their boundary probes, and the
+# parameters found at the sources
+proc compare::search_pass {searches} {
+    variable lib
+    set ::compare::searches $searches
+    set specs [lmap search $searches {
+        lassign [bounds $lib [lindex $search 0]] lower upper
+        list 0.1 0.1 $lower $upper
+    }]
     set saved $search::resolution
     set search::resolution 0.001
-    set status [catch {
-        search::together compare::probes [lrepeat [llength $searches] [list 0.1 0.1 $lower $upper]]
-    } found options]
+    set status [catch {search::together compare::probes $specs} found options]
     set search::resolution $saved
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "SEARCH"} {
-            fail "search of [lindex $searches [lindex $code 1]]: $found"
+            set search [lindex $searches [lindex $code 1]]
+            fail "search of [expr {$lib ? [search_name $search] : [lrange $search 0 1]}]: $found"
         }
         return -options $options $found
     }
 
-    # pin-level times of the boundary probes
-    set boundary [timing_run [lmap search $searches parameter $found {
-        list {*}$search $parameter
-    }] $vdd $lib]
     # a hold probe that captures 1 ends with D falling
-    foreach search $searches result $boundary \
-            name {setup_rise setup_fall hold_fall hold_rise} {
+    set probes [lmap search $searches parameter $found {
+        lassign $search kind value history
+        list $kind $value $parameter $history
+    }]
+    set figures {}
+    foreach search $searches result [run_conditions $probes $searches] {
         set clock [dict get $result clock]
         set data [dict get $result data]
-        dict set figures $name [expr {[lindex $search 0] eq "setup" ? $clock - $data : $data - $clock}]
+        if {$clock eq "" || $data eq ""} {
+            fail "the boundary probe of [search_name $search] has no CLK or D crossing"
+        }
+        dict set figures [search_name $search] \
+            [expr {[lindex $search 0] eq "setup" ? $clock - $data : $data - $clock}]
+    }
+    return [list $figures $found]
+}
+# Settled CQ, setup and hold at 10% CQ growth, and the least D to Q of
+# each data edge, in ns at the cell's pins. The lib mode adds the second
+# history, the kept probes and the runs at large (F), gives each setup
+# and hold the longest of its six conditions and leaves out the least D
+# to Q.
+proc compare::timing {supply with_lib {large ""}} {
+    variable sweep_points
+    variable sweeps
+    variable settled
+    variable conditions
+    variable edge_probes
+    variable vdd $supply
+    variable lib $with_lib
+    variable large_load $large
+
+    set figures {}
+    set settled {}
+    foreach condition [expr {$lib ? {high_small low_small high_large low_large} : "change_small"}] {
+        lassign [split $condition _] history size
+        set results [timing_run [list [list settled 1 0 $history] [list settled 0 0 $history]] \
+            $vdd $lib {*}[condition_run $condition]]
+        foreach result $results value {1 0} {
+            set cq [cq $result]
+            if {$cq eq "" || [outcome $result $value $vdd $cq 0] ne "captured"} {
+                fail "the settled probe[expr {$lib ? " of history $history" : ""}][expr {
+                    $size eq "large" ? " at the largest load" : ""}] did not capture $value"
+            }
+            dict set settled $history $size $value $cq
+        }
+    }
+
+    # CQ from the history whose D settles longest before the edge
+    set history [expr {$lib ? "low" : "change"}]
+    dict set figures cq_rise [dict get $settled $history small 1]
+    dict set figures cq_fall [dict get $settled $history small 0]
+
+    # setup and hold at 10% CQ growth, or with Q kept. The kept probes
+    # of the lib mode run last, on a deck that holds each slot's value
+    # by .ic.
+    foreach pass [expr {$lib ? {change keep} : {change}}] {
+        set searches {}
+        foreach condition [expr {$lib ? $conditions : "change_small"}] {
+            lassign [split $condition _] history size
+            if {($history eq "keep") == ($pass eq "keep")} {
+                foreach probe $edge_probes {
+                    lappend searches [list {*}$probe $history $size]
+                }
+            }
+        }
+        if {$pass eq "keep"} {
+            variable ng
+            variable keep_deck
+            if {[catch {session::values [session::send ng \
+                    [list "remcirc" "source [file normalize $keep_deck]"]] {}} message]} {
+                fail $message
+            }
+        }
+        lassign [search_pass $searches] more found
+        set figures [dict merge $figures $more]
+        if {$pass eq "change"} {
+            set changing $found
+        }
+    }
+    if {$lib} {
+        set figures [longest $figures]
+    }
+
+    # The least D to Q is a figure of the paper's environment alone.
+    if {$lib} {
+        return $figures
     }
 
     # least D to Q around the setup time, on a deck of more slots
@@ -363,7 +626,7 @@ proc compare::timing {supply with_lib} {
     variable sweep_window
     session::send ng [list "remcirc" "source [file normalize $sweep_deck]"]
     set windows {}
-    foreach setup [lrange $found 0 1] {
+    foreach setup [lrange $changing 0 1] {
         lassign $sweep_window below above
         lappend windows [list [expr {$setup - $below}] [expr {$setup + $above}]]
     }
@@ -398,6 +661,17 @@ proc compare::timing {supply with_lib} {
     lassign $least dq_rise dq_fall
     dict set figures dq_rise $dq_rise
     dict set figures dq_fall $dq_fall
+    return $figures
+}
+
+# Each setup and hold of the lib mode as the longest of its conditions
+proc compare::longest {figures} {
+    variable conditions
+    variable edge_names
+    dict for {- name} $edge_names {
+        set values [lmap condition $conditions {dict get $figures ${name}_$condition}]
+        dict set figures $name [tcl::mathfunc::max {*}$values]
+    }
     return $figures
 }
 
@@ -528,9 +802,157 @@ proc compare::power {vdd} {
 }
 
 # ------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------
+# First grid point of a cell's Liberty: CQ, setup and hold (ns) and the
+# max_capacitance of Q (F). Anything missing stops the command.
+proc compare::liberty_first {path cell_name} {
+    if {![file isfile $path]} {
+        fail "no Liberty at $path"
+    }
+    if {[catch {liberty::read_file $path} statements]} {
+        fail $statements
+    }
+    set library [liberty_group $statements library * $path]
+    lassign [liberty_units $library $path] time_scale load_scale
+    set cell [liberty_group $library cell $cell_name $path]
+
+    set figures {}
+    foreach {pin type tables} {
+        Q rising_edge  {cell_rise cq_rise cell_fall cq_fall}
+        D setup_rising {rise_constraint setup_rise fall_constraint setup_fall}
+        D hold_rising  {rise_constraint hold_rise fall_constraint hold_fall}
+    } {
+        set pin_body [liberty_group $cell pin $pin "$path: cell $cell_name"]
+        set timing [liberty_timing $pin_body $type "$path: pin $pin of $cell_name"]
+        foreach {kind name} $tables {
+            set what "$path: $type timing of pin $pin of $cell_name"
+            set statement [liberty_statement $timing $kind * $what]
+            if {[catch {liberty::table $statement $library "$what, $kind"} table]} {
+                fail $table
+            }
+            first_point $table $library "$what, $kind" $time_scale $load_scale
+            dict set figures $name [expr {$time_scale * [lindex [dict get $table values] 0 0]}]
+        }
+    }
+
+    set pin_body [liberty_group $cell pin Q "$path: cell $cell_name"]
+    set found [liberty::attributes $pin_body max_capacitance]
+    if {[llength $found] != 1} {
+        fail "$path: pin Q of $cell_name has [expr {[llength $found] ? [llength $found] : "no"}] max_capacitance"
+    }
+    if {[catch {liberty::number [lindex $found 0] "$path: max_capacitance of pin Q"} value]} {
+        fail $value
+    }
+    dict set figures max_capacitance [expr {$load_scale * $value}]
+    return $figures
+}
+
+# The one group of a kind and name in statements
+proc compare::liberty_statement {statements kind name what} {
+    set found [liberty::groups $statements $kind $name]
+    if {[llength $found] != 1} {
+        set group [expr {$name eq "*" ? $kind : "$kind $name"}]
+        fail "$what has [expr {[llength $found] ? [llength $found] : "no"}] $group"
+    }
+    return [lindex $found 0]
+}
+
+proc compare::liberty_group {statements kind name what} {
+    return [liberty::body [liberty_statement $statements $kind $name $what]]
+}
+
+# Body of the one timing group of a type related to CLK
+proc compare::liberty_timing {pin_body type what} {
+    set found {}
+    foreach timing [liberty::groups $pin_body timing] {
+        set body [liberty::body $timing]
+        if {[liberty::attribute $body timing_type ""] eq $type
+                && [liberty::attribute $body related_pin ""] eq "CLK"} {
+            lappend found $body
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$what has [expr {[llength $found] ? [llength $found] : "no"}] $type timing to CLK"
+    }
+    return [lindex $found 0]
+}
+
+# ns in a time unit and F in a load unit of the library
+proc compare::liberty_units {library path} {
+    set time [liberty::attribute $library time_unit ""]
+    if {![regexp {^([0-9.]+)(ps|ns)$} $time -> count unit] || ![string is double -strict $count]} {
+        fail "$path has [expr {$time eq "" ? "no time_unit" : "time_unit '$time', not a count of ps or ns"}]"
+    }
+    set load [liberty::attributes $library capacitive_load_unit]
+    lassign [lindex $load 0] amount prefix
+    if {[llength $load] != 1 || ![string is double -strict $amount]
+            || ![dict exists {ff 1e-15 pf 1e-12} [string tolower $prefix]]} {
+        fail "$path has no capacitive_load_unit in ff or pf"
+    }
+    return [list [expr {$count * ($unit eq "ps" ? 1e-3 : 1.0)}] \
+        [expr {$amount * [dict get {ff 1e-15 pf 1e-12} [string tolower $prefix]]}]]
+}
+
+# A table's first grid point must be the bench's: 18.6 ps on every
+# transition index and 1 fF on a load index.
+proc compare::first_point {table library what time_scale load_scale} {
+    variable lib_ramp
+    variable lib_load
+    set template [liberty_group $library lu_table_template [dict get $table template] \
+        "$what: the library"]
+    foreach index {index_1 index_2} variable {variable_1 variable_2} {
+        if {![dict exists $table $index]} {
+            fail "$what has no $index"
+        }
+        set first [lindex [dict get $table $index] 0]
+        set kind [liberty::attribute $template $variable ""]
+        switch -glob -- $kind {
+            *transition {
+                set have [expr {$first * $time_scale}]
+                set want [expr {0.6 * $lib_ramp}]
+            }
+            *capacitance {
+                set have [expr {$first * $load_scale}]
+                set want $lib_load
+            }
+            default {
+                fail "$what: template [dict get $table template] has $variable '$kind'"
+            }
+        }
+        if {abs($have - $want) > 1e-3 * $want} {
+            fail "$what: the first $index value $first is not the bench's grid point"
+        }
+    }
+}
+
+# Lib-mode figures in print order, each setup and hold with its four
+# conditions, its longest, the Liberty's value and the Liberty's
+# shortfall against the longest
+proc compare::against_liberty {figures reference} {
+    variable conditions
+    variable edge_names
+    set ordered {}
+    foreach name {cq_rise cq_fall} {
+        dict set ordered $name [dict get $figures $name]
+    }
+    dict for {- name} $edge_names {
+        foreach condition $conditions {
+            dict set ordered ${name}_$condition [dict get $figures ${name}_$condition]
+        }
+        set longest [dict get $figures $name]
+        set theirs [dict get $reference $name]
+        dict set ordered $name $longest
+        dict set ordered lib_$name $theirs
+        dict set ordered ${name}_short [expr {$longest - $theirs}]
+    }
+    return $ordered
+}
+
+# ------------------------------------------------------------------
 # session
 # ------------------------------------------------------------------
-proc compare::measure {folder header netlist cell_name lib} {
+proc compare::measure {folder header netlist cell_name lib {liberty ""}} {
     variable ng
     variable ngspice
     variable sweep_points
@@ -538,18 +960,37 @@ proc compare::measure {folder header netlist cell_name lib} {
     variable timings
     set cell [netlist::read_cell $netlist $cell_name]
     set vdd [supply $header]
+    if {$lib} {
+        if {$liberty eq ""} {
+            fail "the lib mode needs a Liberty file"
+        }
+        set reference [liberty_first $liberty $cell_name]
+    }
     file mkdir $folder
     variable sweep_deck [file join $folder sweep.sp]
+    variable keep_deck [file join $folder keep.sp]
     set timing_deck [file join $folder timing.sp]
-    write_deck $timing_deck $header $netlist $cell_name $cell 4 $lib
-    write_deck $sweep_deck $header $netlist $cell_name $cell [expr {2 * $sweep_points}] $lib
+    # In the lib mode each slot starts at the value that its search's
+    # changing Q leaves, or keeps, so that the first edge moves no Q.
+    if {$lib} {
+        variable edge_probes
+        set values [lmap probe $edge_probes {lindex $probe 1}]
+        write_deck $timing_deck $header $netlist $cell_name $cell 4 1 \
+            [lmap value $values {expr {1 - $value}}]
+        write_deck $keep_deck $header $netlist $cell_name $cell 4 1 $values
+    } else {
+        write_deck $timing_deck $header $netlist $cell_name $cell 4 0
+        write_deck $sweep_deck $header $netlist $cell_name $cell [expr {2 * $sweep_points}] 0
+    }
     set ng [netlist::session $folder $ngspice]
     set status [catch {
         if {[catch {session::values [session::send ng [list "source [file normalize $timing_deck]"]] {}} message]} {
             fail $message
         }
-        set figures [timing $vdd $lib]
-        if {!$lib} {
+        if {$lib} {
+            set figures [against_liberty [timing $vdd 1 [dict get $reference max_capacitance]] $reference]
+        } else {
+            set figures [timing $vdd 0]
             set power_deck [file join $folder power.sp]
             write_deck $power_deck $header $netlist $cell_name $cell \
                 [expr {[llength $patterns] / 2 * [llength $timings] / 2}] 0
@@ -588,16 +1029,17 @@ proc compare::print_figures {figures} {
 # command line
 # ------------------------------------------------------------------
 proc compare::main {arguments} {
-    set usage "usage: compare.tcl CELL ?--corner NAME? ?--netlist FILE? ?--dir FOLDER? ?--lib?"
+    set usage "usage: compare.tcl CELL ?--corner NAME? ?--netlist FILE? ?--dir FOLDER? ?--lib ?--liberty FILE??"
     set cell_name ""
     set corner typ_1p20V_25C
     set netlist ""
     set dir ""
+    set liberty ""
     set lib 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            --corner - --netlist - --dir {
+            --corner - --netlist - --dir - --liberty {
                 if {![llength $arguments]} {
                     fail "$word takes a value"
                 }
@@ -616,25 +1058,34 @@ proc compare::main {arguments} {
     if {$cell_name eq ""} {
         fail $usage
     }
+    if {$liberty ne "" && !$lib} {
+        fail "--liberty needs --lib"
+    }
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }
 
     # under signoff its corner, header, netlist and run folder
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
+        foreach name [concat {SIGNOFF_HEADER SIGNOFF_DIR} [expr {$lib ? "SIGNOFF_CORNER" : ""}]] {
             if {![info exists ::env($name)]} {
                 fail "$name is not set"
             }
         }
+        if {$lib && $liberty eq ""} {
+            set liberty [file join $netlist::root lib $::env(SIGNOFF_CORNER) $cell_name.lib]
+        }
         set header [netlist::read_text $::env(SIGNOFF_HEADER)]
         print_figures [measure [file join $::env(SIGNOFF_DIR) compare] $header \
-            $::env(SIGNOFF_NETLIST) $cell_name $lib]
+            $::env(SIGNOFF_NETLIST) $cell_name $lib $liberty]
         return
     }
 
     if {$netlist eq ""} {
         set netlist [file join $netlist::root build extracted $cell_name.spice]
+    }
+    if {$lib && $liberty eq ""} {
+        set liberty [file join $netlist::root lib $corner $cell_name.lib]
     }
     lassign [netlist::corner_header $corner] header
     set folder $dir
@@ -642,7 +1093,7 @@ proc compare::main {arguments} {
         set folder [file join $netlist::root build compare $cell_name $corner[expr {$lib ? "_lib" : ""}]]
     }
     set start [clock milliseconds]
-    print_figures [measure $folder $header $netlist $cell_name $lib]
+    print_figures [measure $folder $header $netlist $cell_name $lib $liberty]
     puts [format "compare: %s %s %.1f s" $cell_name $corner \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

@@ -1,8 +1,22 @@
 # ------------------------------------------------------------------
-# library.tcl   cell list of the sign-off configuration
+# library.tcl   cell list and flip-flop storage nets
 # ------------------------------------------------------------------
 
-namespace eval library {}
+namespace eval library {
+    # Pins of each flip-flop, and the nets of each stored state as shares
+    # of VDD: the latch (stored), the sense nodes with CLK high (sensed)
+    # and with CLK low (precharged)
+    variable recipes {
+        mav_cbff_1 {
+            clock  CLK
+            data   D
+            output Q
+            stored {0 {QN 1 QI 0} 1 {QN 0 QI 1}}
+            sensed {0 {SB 1 RB 0} 1 {SB 0 RB 1}}
+            precharged {SB 1 RB 1}
+        }
+    }
+}
 
 # Cells of [library] cells in CONFIG under ROOT. Errors carry the
 # code LIBRARY so that each caller can print them as its own.

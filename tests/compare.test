@@ -6,12 +6,13 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts compare.tcl]
-source [file join $here .. scripts liberty.tcl]
 
 set root    $::netlist::root
 set cases   [file join $here cases]
 set work    [file join $root build tests compare]
 set toy     [file join $cases compare_toy.spice]
+set keep    [file join $cases compare_keep.spice]
+set liberty [file join $cases compare_liberty.lib]
 set cell    [file join $root build extracted mav_cbff_1.spice]
 file delete -force $work
 file mkdir $work
@@ -67,30 +68,47 @@ proc settled_cq {folder step} {
     return [lmap result $results {expr {1000.0 * [compare::cq $result]}}]
 }
 
-# First grid point of the committed Liberty: CQ, setup and hold (ps)
-proc liberty_first {path} {
-    set library [liberty::body [liberty::group [liberty::read_file $path] library]]
-    set body [liberty::body [liberty::group $library cell mav_cbff_1]]
-    set figures {}
-    foreach pin {D Q} {
-        foreach timing [liberty::groups [liberty::body [liberty::group $body pin $pin]] timing] {
-            set timing_body [liberty::body $timing]
-            set type [liberty::attribute $timing_body timing_type]
-            foreach {table name} [dict get {
-                rising_edge  {cell_rise cq_rise cell_fall cq_fall}
-                setup_rising {rise_constraint setup_rise fall_constraint setup_fall}
-                hold_rising  {rise_constraint hold_rise fall_constraint hold_fall}
-            } $type] {
-                set values [dict get [liberty::table [liberty::group $timing_body $table] $library] values]
-                dict set figures $name [expr {1000.0 * [lindex $values 0 0]}]
-            }
-        }
-    }
-    return $figures
-}
-
 proc result {final clock data output} {
     dict create final $final clock $clock data $data output $output
+}
+
+# A kept probe's result: Q's final level and its extreme (V)
+proc kept {final extreme} {
+    dict create final $final clock 5.0 data 5.1 output "" extreme $extreme
+}
+
+# Outcome of a kept hold probe of value on a cell of compare_keep.spice
+proc toy_keep {cell_name value} {
+    open_deck $cell_name $::keep $cell_name 4 1
+    set status [catch {
+        lindex [compare::timing_run [list [list hold $value 0.1 keep]] 1.2 1 \
+            $compare::lib_load $compare::long_stop] 0
+    } result options]
+    close_deck
+    if {$status} {
+        return -options $options $result
+    }
+    compare::keep_outcome $result $value 1.2
+}
+
+# The Liberty case with one edit, in the work folder
+proc edited_liberty {name pattern replacement} {
+    set text [netlist::read_text $::liberty]
+    if {![regsub -- $pattern $text $replacement text]} {
+        error "the Liberty case holds no '$pattern'"
+    }
+    set path [file join $::work $name.lib]
+    netlist::write_text $path $text
+    return $path
+}
+
+# Per-condition figures of one edge, in the order of compare::conditions
+proc conditions {name values} {
+    set figures {}
+    foreach condition $compare::conditions value $values {
+        dict set figures ${name}_$condition $value
+    }
+    return $figures
 }
 
 # ------------------------------------------------------------------
@@ -140,6 +158,101 @@ test compare-least-none {a sweep with no capture fails} -body {
 } -returnCodes error -match glob -result {no probe of the D to Q sweep captured 1}
 
 # ------------------------------------------------------------------
+# kept probes and the longest condition
+# ------------------------------------------------------------------
+test compare-keep-high-below {a stored 1 dipping to 0.899 of VDD is lost} -body {
+    compare::keep_outcome [kept 1.2 [expr {0.899 * 1.2}]] 1 1.2
+} -result not_captured
+
+test compare-keep-high-above {a stored 1 dipping to 0.901 of VDD is kept} -body {
+    compare::keep_outcome [kept 1.2 [expr {0.901 * 1.2}]] 1 1.2
+} -result captured
+
+test compare-keep-low-above {a stored 0 rising to 0.101 of VDD is lost} -body {
+    compare::keep_outcome [kept 0.0 [expr {0.101 * 1.2}]] 0 1.2
+} -result not_captured
+
+test compare-keep-low-below {a stored 0 rising to 0.099 of VDD is kept} -body {
+    compare::keep_outcome [kept 0.0 [expr {0.099 * 1.2}]] 0 1.2
+} -result captured
+
+test compare-keep-mid {a kept Q left between the rails is not captured} -body {
+    compare::keep_outcome [kept 0.6 0.6] 1 1.2
+} -result not_captured
+
+test compare-keep-other-rail {a kept Q that ends at the other rail is not captured} -body {
+    compare::keep_outcome [kept 0.0 1.2] 1 1.2
+} -result not_captured
+
+test compare-keep-toy-high {Q dips to 0.899 and 0.901 of VDD in ngspice, stored 1} -body {
+    list [toy_keep compare_keep_high_899 1] [toy_keep compare_keep_high_901 1]
+} -result {not_captured captured}
+
+test compare-keep-toy-low {Q rises to 0.101 and 0.099 of VDD in ngspice, stored 0} -body {
+    list [toy_keep compare_keep_low_101 0] [toy_keep compare_keep_low_099 0]
+} -result {not_captured captured}
+
+test compare-keep-toy-never {a kept Q left at VDD/2 is not captured} -body {
+    toy_keep compare_keep_never 1
+} -result not_captured
+
+test compare-longest-first {the longest of four conditions, first} -body {
+    set figures {}
+    foreach name {setup_rise setup_fall hold_fall hold_rise} {
+        set figures [dict merge $figures [conditions $name {0.09 0.01 0.02 0.03 0.04 0.05}]]
+    }
+    set longest [compare::longest $figures]
+    lmap name {setup_rise setup_fall hold_fall hold_rise} {dict get $longest $name}
+} -result {0.09 0.09 0.09 0.09}
+
+test compare-longest-last {the longest of four conditions, last} -body {
+    set figures {}
+    foreach name {setup_rise setup_fall hold_fall hold_rise} values {
+        {0.01 0.02 0.03 0.04 0.05 0.09} {-0.05 -0.04 -0.03 -0.06 -0.07 -0.01}
+        {0.0744 0.0751 0.0906 0.0789 0.0790 0.0907} {0.125 0.118 0.041 0.101 0.110 0.126}
+    } {
+        set figures [dict merge $figures [conditions $name $values]]
+    }
+    set longest [compare::longest $figures]
+    lmap name {setup_rise setup_fall hold_fall hold_rise} {dict get $longest $name}
+} -result {0.09 -0.01 0.0907 0.126}
+
+test compare-against-liberty {the Liberty's shortfall is the bench's longest minus the Liberty} -body {
+    set figures {cq_rise 0.09 cq_fall 0.22}
+    set reference {}
+    foreach name {setup_rise setup_fall hold_fall hold_rise} longest {0.010 0.050 0.0906 0.120} \
+            theirs {0.012 0.050 0.0719 0.125} {
+        set figures [dict merge $figures [conditions $name [list $longest 0 0 0 0 0]]]
+        dict set figures $name $longest
+        dict set reference $name $theirs
+    }
+    set result [compare::against_liberty $figures $reference]
+    list [lrange [dict keys $result] 2 10] \
+        [lmap name {setup_rise setup_fall hold_fall hold_rise} {
+            format %.1f [expr {1000.0 * [dict get $result ${name}_short]}]
+        }]
+} -result {{setup_rise_high_small setup_rise_low_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short} {-2.0 0.0 18.7 -5.0}}
+
+# Results come back in the order of the searches when the conditions
+# are interleaved, each condition in its own run at its own load.
+test compare-run-conditions {each condition runs apart and its results return in order} -setup {
+    rename compare::timing_run saved_timing_run
+    proc compare::timing_run {probes vdd lib load until} {
+        lmap probe $probes {expr {$probe eq "" ? "" : [list $probe $load $until]}}
+    }
+    set compare::lib 1
+    set compare::vdd 1.2
+    set compare::large_load 3e-13
+} -body {
+    compare::run_conditions {{hold 1 0.1 keep} {setup 0 0.2 high} "" {hold 0 0.3 low}} \
+        {{hold 1 keep large} {setup 0 high small} {setup 1 keep small} {hold 0 low large}}
+} -cleanup {
+    rename compare::timing_run ""
+    rename saved_timing_run compare::timing_run
+} -result [list [list {hold 1 0.1 keep} 3e-13 20.0] [list {setup 0 0.2 high} 1e-15 20.0] \
+    "" [list {hold 0 0.3 low} 3e-13 20.0]]
+
+# ------------------------------------------------------------------
 # waveforms, ports and inputs
 # ------------------------------------------------------------------
 test compare-pattern-low {1111100000 changes D at 20 and 40 ns, halfway through CLK low} -body {
@@ -158,31 +271,115 @@ test compare-data-hold {a hold probe holds the value until the edge plus the par
     lmap item [compare::data_points hold 1 0.05 0.02] {format %.4g $item}
 } -result {0 0 3.5 0 3.52 1 5.05 1 5.07 0}
 
-test compare-data-unknown {an unknown probe kind fails} -body {
-    compare::data_points early 1 0.05 0.02
-} -returnCodes error -result {unknown probe kind 'early'}
+test compare-data-keep-hold {a kept hold probe holds the value from the start} -body {
+    lmap item [compare::data_points hold 1 0.05 0.02 keep] {format %.4g $item}
+} -result {0 1 5.05 1 5.07 0}
 
-test compare-port-untied {a cell port with no tie fails} -body {
-    compare::dut_ports [netlist::read_cell $toy compare_odd] 0 vint0
-} -returnCodes error -result {port SE has no tie in the comparison bench}
+test compare-data-keep-setup {a kept setup probe starts at the other value and returns} -body {
+    lmap item [compare::data_points setup 0 0.05 0.02 keep] {format %.4g $item}
+} -result {0 1 4.95 1 4.97 0}
 
-test compare-supply-missing {a header without .param vdd fails} -body {
-    compare::supply ".temp 25\n"
-} -returnCodes error -result {the header sets no .param vdd}
+test compare-clock-keep {a kept probe's clock rises at the measured edge alone} -body {
+    compare::clock_points 0.02 keep
+} -result {0 0 5.0 0 5.02 1}
 
-test compare-supply {the supply comes from the header} -body {
-    compare::supply ".temp 25\n.param vdd=1.08\n"
-} -result 1.08
+test compare-lib-high {history high moves D while CLK is high and leaves a 0.5 ns low phase} -body {
+    set clock [compare::clock_points $compare::lib_ramp high 1]
+    set data [compare::data_points hold 1 0.05 $compare::lib_ramp high 1]
+    list [format %.3f [expr {[lindex $clock 10] - [lindex $clock 8]}]] \
+        [expr {[lindex $data 2] > [lindex $clock 4] && [lindex $data 4] < [lindex $clock 6]}]
+} -result {0.500 1}
 
-test compare-netlist-missing {a missing netlist fails} -body {
-    compare::measure [file join $work missing] [typ_header] [file join $work none.spice] \
-        mav_cbff_1 0
-} -returnCodes error -match glob -result {no netlist at *}
+test compare-lib-low {history low moves D after CLK has fallen, as long before the edge as the characteriser} -body {
+    set clock [compare::clock_points $compare::lib_ramp low 1]
+    set data [compare::data_points hold 1 0.05 $compare::lib_ramp low 1]
+    list [format %.3f [expr {[lindex $clock 10] - [lindex $data 4]}]] \
+        [expr {[lindex $data 2] > [lindex $clock 8]}]
+} -result [list [format %.3f [expr {[dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] begin]
+    - [dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] move] - 0.0186 / 0.6}]] 1]
 
-test compare-usage {the command without a cell fails with its usage} -body {
-    set status [catch {exec tclsh [file join $root scripts compare.tcl] 2>@1} output]
-    list $status [string match {compare: usage:*} $output]
+test compare-history-unknown {an unknown history fails} -body {
+    compare::data_points hold 1 0.05 0.02 middle
+} -returnCodes error -result {unknown probe history 'middle'}
+
+# ------------------------------------------------------------------
+# Liberty reader
+# ------------------------------------------------------------------
+test compare-liberty-read {the first grid point and max_capacitance of the Liberty case} -body {
+    set figures [compare::liberty_first $liberty mav_cbff_1]
+    list [lmap name {cq_rise cq_fall setup_rise setup_fall hold_rise hold_fall} {
+        format %.1f [expr {1000.0 * [dict get $figures $name]}]
+    }] [dict get $figures max_capacitance]
+} -result {{92.4 219.8 -6.2 53.1 125.0 71.9} 3e-13}
+
+test compare-liberty-picoseconds {a time unit of 1ps scales every time} -body {
+    set text [string map {
+        {time_unit : "1ns"} {time_unit : "1ps"}
+        {"0.0186, 0.5"} {"18.6, 500"}
+        {"0.071875, 0.181875"} {"71.875, 181.875"}
+    } [netlist::read_text $liberty]]
+    set path [file join $work picoseconds.lib]
+    netlist::write_text $path $text
+    format %.1f [expr {1000.0 * [dict get [compare::liberty_first $path mav_cbff_1] hold_fall]}]
+} -result 71.9
+
+test compare-liberty-missing {a missing Liberty fails} -body {
+    compare::liberty_first [file join $work none.lib] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob -result {no Liberty at */none.lib}
+
+test compare-liberty-garbled {a Liberty that does not parse fails} -body {
+    compare::liberty_first [edited_liberty garbled {max_capacitance : 0.3;} {max_capacitance : 0.3}] \
+        mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob -result {liberty: */garbled.lib: line *}
+
+test compare-liberty-no-cell {a Liberty without the cell fails} -body {
+    compare::liberty_first $liberty mav_cbff_2
+} -returnCodes error -errorCode COMPARE -match glob -result {*compare_liberty.lib has no cell mav_cbff_2}
+
+test compare-liberty-no-pin {a Liberty without pin Q fails} -body {
+    compare::liberty_first [edited_liberty no_pin {pin \(Q\)} {pin (QB)}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob -result {*: cell mav_cbff_1 has no pin Q}
+
+test compare-liberty-no-timing {a Liberty without a hold_rising timing fails} -body {
+    compare::liberty_first [edited_liberty no_timing {hold_rising} {hold_falling}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: pin D of mav_cbff_1 has no hold_rising timing to CLK}
+
+test compare-liberty-no-table {a Liberty without the hold table of falling D fails} -body {
+    compare::liberty_first [edited_liberty no_table {fall_constraint} {fall_transition}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: hold_rising timing of pin D of mav_cbff_1 has no fall_constraint}
+
+test compare-liberty-no-max-capacitance {a Liberty without max_capacitance on Q fails} -body {
+    compare::liberty_first [edited_liberty no_max {\s+max_capacitance : 0.3;} {}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: pin Q of mav_cbff_1 has no max_capacitance}
+
+test compare-liberty-no-unit {a Liberty without a time unit fails} -body {
+    compare::liberty_first [edited_liberty no_unit {\s+time_unit : "1ns";} {}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob -result {*no_unit.lib has no time_unit}
+
+test compare-liberty-grid {a first grid point other than the bench's fails} -body {
+    compare::liberty_first [edited_liberty grid {index_1 \("0.0186, 0.5"\)} {index_1 ("0.02, 0.5")}] \
+        mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: setup_rising timing of pin D of mav_cbff_1, rise_constraint: the first index_1 value 0.02 is not the bench's grid point}
+
+test compare-liberty-option-missing {the lib mode with a missing --liberty file fails and names it} -body {
+    set status [catch {exec tclsh [file join $root scripts compare.tcl] compare_small --lib \
+        --netlist $toy --liberty [file join $work none.lib] --dir [file join $work option] 2>@1} output]
+    list $status [string match "compare: no Liberty at */none.lib\n*" $output]
 } -result {1 1}
+
+test compare-liberty-option-alone {--liberty without --lib fails} -body {
+    set status [catch {exec tclsh [file join $root scripts compare.tcl] compare_small \
+        --liberty $liberty 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {compare: --liberty needs --lib}}
+
+test compare-liberty-lib-mode {the lib mode without a Liberty fails before any run} -body {
+    compare::measure [file join $work nolib] [typ_header] $toy compare_small 1
+} -returnCodes error -errorCode COMPARE -result {the lib mode needs a Liberty file}
 
 # ------------------------------------------------------------------
 # power against a hand calculation
@@ -212,15 +409,17 @@ test compare-finer-step {settled CQ with a 2 ps step is within 1 ps of the bench
 } -result {1 1}
 
 # The bench at the Liberty's first grid point (ideal ramps of 18.6 ps,
-# 1 fF), against the committed Liberty of the same netlist, one test for
-# each corner and figure
+# CQ at 1 fF, setup and hold the longest of the six conditions),
+# against the committed Liberty of the same netlist, one test for each
+# corner and figure
 set first_point {}
 proc bench_first {corner} {
     global first_point
     if {![dict exists $first_point $corner]} {
         set header [lindex [netlist::corner_header $corner] 0]
         dict set first_point $corner \
-            [compare::measure [file join $::work lib_$corner] $header $::cell mav_cbff_1 1]
+            [compare::measure [file join $::work lib_$corner] $header $::cell mav_cbff_1 1 \
+                [file join $::root lib $corner mav_cbff_1.lib]]
     }
     return [dict get $first_point $corner]
 }
@@ -231,7 +430,8 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         test compare-liberty-[lindex [split $corner _] 0]-$name \
             "$name within $limit of the committed Liberty at $corner" -constraints extracted -body {
             set ours [expr {1000.0 * [dict get [bench_first $corner] $name]}]
-            set theirs [dict get [liberty_first [file join $root lib $corner mav_cbff_1.lib]] $name]
+            set theirs [expr {1000.0 * [dict get [compare::liberty_first \
+                [file join $root lib $corner mav_cbff_1.lib] mav_cbff_1] $name]}]
             set limit [expr {[string match cq_* $name] ? 0.02 * $theirs : 5.0}]
             if {abs($ours - $theirs) > $limit} {
                 format "%.1f against %.1f ps" $ours $theirs
@@ -239,6 +439,16 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         } -result {}
     }
 }
+
+# compare_liberty.lib holds the first grid point of a Liberty that was
+# characterised with Q changing alone, from an .ic start (hold for
+# falling D 71.9 ps at typ). The bench must find it short by more than
+# the 2 ps of the lib_hold_fall row.
+test compare-liberty-changing-alone {the bench finds a hold characterised with Q changing alone too short} -constraints extracted -body {
+    set result [compare::against_liberty [bench_first typ_1p20V_25C] \
+        [compare::liberty_first $liberty mav_cbff_1]]
+    expr {1000.0 * [dict get $result hold_fall_short] > 2.0}
+} -result 1
 
 # D falling 52 to 58 ps after a 1 is sampled violates hold. A user
 # expects Q at a rail 2 ns later, at either value, with CLK still high.

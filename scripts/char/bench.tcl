@@ -1,16 +1,26 @@
 # ------------------------------------------------------------------
 # bench.tcl   two-instance ngspice bench and its measurements
 # ------------------------------------------------------------------
-# Instance a stores Q = 0 and instance b stores Q = 1, each by .ic on
-# its storage nets. Each has its own clock, data, supply and load, so
-# one transient measures a rising and a falling arc. Times are in ns,
-# loads in pF, energies in pJ and leakage in pW.
+# Each instance stores its Q by .ic on its storage nets and has its
+# own clock, data, supply and load. In the main deck instance a stores
+# Q = 0 and b stores Q = 1, so one transient measures a rising and a
+# falling arc. Times are in ns, loads in pF, energies in pJ and leakage
+# in pW.
 
 namespace eval bench {
-    variable start      0.02
-    variable settle     0.5
-    variable cq_load    0.001
+    variable start        0.02
+    variable settle       0.5
+    variable gap          0.2
+    variable precharge    0.5
     variable resolve_more 5.0
+
+    # largest step of a constraint run (ns); a step of 2 ps moves the
+    # settled CQ at the first grid point by less than 1 ps
+    variable constraint_step 0.01
+
+    # Constraint deck: search a captures 1 and search b captures 0, with
+    # Q changing in one instance and kept in the other
+    variable constraint_instances {ac 0 ak 1 bc 1 bk 0}
 }
 
 # ------------------------------------------------------------------ deck
@@ -38,8 +48,9 @@ proc bench::ports {netlist cell} {
 }
 
 # Deck text. recipe holds clock, data, output, and stored (a dict from
-# the stored Q level to {net level ...}, levels 0 or 1).
-proc bench::deck {cell corner netlist recipe} {
+# the stored Q level to {net level ...}, levels 0 or 1). instances maps
+# each instance name to the Q level it stores.
+proc bench::deck {cell corner netlist recipe {instances {a 0 b 1}}} {
     lassign [ports $netlist $cell] ports text
     set vdd [dict get $corner vdd]
 
@@ -70,7 +81,7 @@ proc bench::deck {cell corner netlist recipe} {
         lappend lines $line
     }
     lappend lines ".include [file normalize $netlist]"
-    foreach instance {a b} {
+    foreach instance [dict keys $instances] {
         lappend lines "vdd$instance vdd$instance 0 $vdd"
         lappend lines "vclk$instance clk$instance 0 pwl(0 0 1 0)"
         lappend lines "vd$instance d$instance 0 pwl(0 0 1 0)"
@@ -88,7 +99,7 @@ proc bench::deck {cell corner netlist recipe} {
         lappend lines "x$instance [join $connections] $cell"
         lappend lines "cl$instance q$instance 0 1e-15"
     }
-    foreach instance {a b} level {0 1} {
+    dict for {instance level} $instances {
         set settings [dict get $recipe stored $level]
         set items {}
         foreach {net share} $settings {
@@ -98,9 +109,12 @@ proc bench::deck {cell corner netlist recipe} {
         lappend lines ".ic [join $items]"
     }
     set saved {}
-    foreach instance {a b} {
+    foreach instance [dict keys $instances] {
         foreach node {clk d q} {
             lappend saved v($node$instance)
+        }
+        foreach net [inner_nets $recipe] {
+            lappend saved v(x$instance.$net)
         }
         foreach source {vdd vclk vd} {
             lappend saved i($source$instance)
@@ -109,6 +123,15 @@ proc bench::deck {cell corner netlist recipe} {
     lappend lines ".save [join $saved]"
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+# Storage and sense nets of a recipe, in lower case
+proc bench::inner_nets {recipe} {
+    set nets {}
+    foreach {net -} [concat [dict get $recipe stored 0] [dict get $recipe sensed 0]] {
+        lappend nets [string tolower $net]
+    }
+    return $nets
 }
 
 # ------------------------------------------------------------------ waves
@@ -148,20 +171,27 @@ proc bench::seconds {time} {
 }
 
 # ------------------------------------------------------------------ runs
-# One transient. spec: stop, step (ns); a and b, each {clk points d
-# points load pF}; measures, a list of {name text} (text after the
-# name); may_fail, names whose measure may fail; finals, nodes whose
-# last value is returned as f<node>.
+# One transient. spec: stop, step (ns); instances, a dict from each
+# instance name to {clk points d points load pF}; measures, a list of
+# {name text} (text after the name); may_fail, names whose measure may
+# fail; finals, nodes whose last value is returned as f<node>, with
+# each dot of an inner net's name written as an underscore.
+#
+# Trapezoidal integration can stall at a breakpoint of one source while
+# a node of another instance floats (A of a cell that has captured 0
+# with D low), so a transient stopped by "timestep too small" is run
+# once more with a fifth of the step. Any other error, or a second
+# failure, stands.
 proc bench::run {sessionVar spec} {
     upvar 1 $sessionVar session
     set lines [list "destroy all"]
-    foreach instance {a b} {
-        set settings [dict get $spec $instance]
+    dict for {instance settings} [dict get $spec instances] {
         lappend lines "alter @vclk$instance\[pwl\] = [pwl_text [dict get $settings clk]]"
         lappend lines "alter @vd$instance\[pwl\] = [pwl_text [dict get $settings d]]"
         lappend lines "alter cl$instance = [format %.6g [expr {[dict get $settings load] * 1e-12}]]"
     }
     set step [seconds [dict get $spec step]]
+    set tran [llength $lines]
     lappend lines "tran $step [seconds [dict get $spec stop]] 0 $step"
     set names {}
     foreach item [dict get $spec measures] {
@@ -170,13 +200,22 @@ proc bench::run {sessionVar spec} {
         lappend names $name
     }
     foreach node [dict get $spec finals] {
-        lappend lines "let f$node = v($node)\[length(time)-1\]" "print f$node"
-        lappend names f$node
+        set name f[string map {. _} $node]
+        lappend lines "let $name = v($node)\[length(time)-1\]" "print $name"
+        lappend names $name
     }
     set may_fail {}
     if {[dict exists $spec may_fail]} {
         set may_fail [dict get $spec may_fail]
     }
+    if {![catch {session::values [session::send session $lines] $names $may_fail} values]} {
+        return $values
+    }
+    if {![string match -nocase "*timestep too small*" $values]} {
+        error $values
+    }
+    set step [seconds [expr {[dict get $spec step] / 5.0}]]
+    lset lines $tran "tran $step [seconds [dict get $spec stop]] 0 $step"
     return [session::values [session::send session $lines] $names $may_fail]
 }
 
@@ -300,7 +339,7 @@ proc bench::state_text {pin level} {
 # CLK rises with D held at the opposite of each stored value, so Q
 # rises in a and falls in b. Returns delays, slews and internal
 # energies (supply energy less leakage, less C*VDD^2 for the rise).
-proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall {energy 1}} {
+proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall} {
     upvar 1 $sessionVar session
     variable start
     set vdd [dict get $corner vdd]
@@ -309,9 +348,9 @@ proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall {energy 
     set clock50 [expr {$start + $ramp / 2.0}]
     set spec [dict create stop $stop step [step_for [expr {0.025 + 4.0 * $load}]] \
         finals {qa qb} measures {}]
-    dict set spec a [dict create clk [wave $vdd 0 [list [list $start $slew]]] \
+    dict set spec instances a [dict create clk [wave $vdd 0 [list [list $start $slew]]] \
         d [wave $vdd 1 {}] load $load]
-    dict set spec b [dict create clk [wave $vdd 0 [list [list $start $slew]]] \
+    dict set spec instances b [dict create clk [wave $vdd 0 [list [list $start $slew]]] \
         d [wave $vdd 0 {}] load $load]
     dict lappend spec measures \
         [list ra50 [crossing qa 0.5 rise $vdd 0]] \
@@ -319,11 +358,8 @@ proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall {energy 
         [list ra80 [crossing qa 0.8 rise $vdd 0]] \
         [list fb50 [crossing qb 0.5 fall $vdd 0]] \
         [list fb80 [crossing qb 0.8 fall $vdd 0]] \
-        [list fb20 [crossing qb 0.2 fall $vdd 0]]
-    if {$energy} {
-        dict lappend spec measures \
-            [list ea [charge vdda 0 $stop]] [list eb [charge vddb 0 $stop]]
-    }
+        [list fb20 [crossing qb 0.2 fall $vdd 0]] \
+        [list ea [charge vdda 0 $stop]] [list eb [charge vddb 0 $stop]]
     set values [run session $spec]
     require_level $values qa 1 $vdd "CLK to Q rise"
     require_level $values qb 0 $vdd "CLK to Q fall"
@@ -332,13 +368,11 @@ proc bench::clock_edge {sessionVar corner slew load leak_rise leak_fall {energy 
         rise_slew  [expr {([dict get $values ra80] - [dict get $values ra20]) * 1e9}] \
         fall_delay [expr {[dict get $values fb50] * 1e9 - $clock50}] \
         fall_slew  [expr {([dict get $values fb20] - [dict get $values fb80]) * 1e9}]]
-    if {$energy} {
-        set load_energy [expr {$load * $vdd * $vdd}]
-        dict set result rise_energy [expr {-[dict get $values ea] * $vdd * 1e12
-            - $leak_rise * $stop * 1e-9 - $load_energy}]
-        dict set result fall_energy [expr {-[dict get $values eb] * $vdd * 1e12
-            - $leak_fall * $stop * 1e-9}]
-    }
+    set load_energy [expr {$load * $vdd * $vdd}]
+    dict set result rise_energy [expr {-[dict get $values ea] * $vdd * 1e12
+        - $leak_rise * $stop * 1e-9 - $load_energy}]
+    dict set result fall_energy [expr {-[dict get $values eb] * $vdd * 1e12
+        - $leak_fall * $stop * 1e-9}]
     return $result
 }
 
@@ -376,7 +410,7 @@ proc bench::toggle {sessionVar corner pin slew fastest clock_high leak} {
             set d [wave $vdd $stored $edges]
             set source vd$instance
         }
-        dict set spec $instance [dict create clk $clk d $d load 0.001]
+        dict set spec instances $instance [dict create clk $clk d $d load 0.001]
         dict lappend spec measures \
             [list s1$instance [charge vdd$instance $first $second]] \
             [list s2$instance [charge vdd$instance $second $stop]] \
@@ -424,82 +458,273 @@ proc bench::toggle {sessionVar corner pin slew fastest clock_high leak} {
 }
 
 # ------------------------------------------------------------------ constraints
-# Probe of a pair of constraint searches. kind is setup or hold. Per
-# instance: parameter (ns, "" if its search is done), data slew and
-# clock slew. In a the captured value is 1 and in b it is 0. For setup
-# the data moves to the captured value `parameter` before the clock's
-# 50% point; for hold it leaves it `parameter` after. settled is a
-# dict {a cq b cq}. Returns the two outcomes.
-proc bench::constraint_probe {sessionVar corner kind data_slew clock_slew settled parameters} {
-    upvar 1 $sessionVar session
+# Search bounds (ns) of a constraint at one grid point. The earliest
+# data edge a search may probe lies `early` before the clock's 50%
+# point (setup) or after it (hold, negative), which fixes the length of
+# the cycle that clocks the stored value in.
+proc bench::constraint_bounds {kind data_slew clock_slew} {
+    set data_ramp [ramp $data_slew]
+    set clock_ramp [ramp $clock_slew]
+    set reach [expr {$data_ramp + $clock_ramp + 1.0}]
+    set early [expr {($data_ramp + $clock_ramp) / 2.0 + 0.5}]
+    return [expr {$kind eq "setup" ? [list [expr {-$reach}] $early] \
+        : [list [expr {-$early}] $reach]}]
+}
+
+# Clock and data timing (ns) shared by every probe of one grid point
+# and history. A changing Q is clocked in by a clock pulse at the
+# fastest slew that starts at `start`, and the data of a hold probe
+# moves to the captured value at `move`. In history high it moves
+# `settle` after the pulse has risen, so the bridge turns on, and the
+# low phase before the measured edge lasts `precharge`. In history low
+# the pulse lasts `settle`, the data moves `gap` after it has fallen and
+# is settled for at least `settle` before the measured edge. Either way
+# the measured edge begins at `begin`, late enough that the earliest
+# data edge of the search range follows the move.
+proc bench::constraint_timing {data_slew clock_slew fastest history} {
     variable start
-    variable cq_load
-    variable resolve_more
-    set vdd [dict get $corner vdd]
+    variable settle
+    variable gap
+    variable precharge
+    set fast [ramp $fastest]
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
-    set spec [dict create step 0.005 finals {qa qb} measures {} may_fail {ta tb}]
+    set early [lindex [constraint_bounds setup $data_slew $clock_slew] 1]
+    set room [expr {$early + $data_ramp / 2.0 - $clock_ramp / 2.0}]
+    switch -- $history {
+        high {
+            set move [expr {$start + $fast + $settle}]
+            set free [expr {$move + $fast + $gap}]
+            set begin [expr {max($free + $fast + $precharge, $free + $room)}]
+            set fall [expr {$begin - $precharge - $fast}]
+        }
+        low {
+            set fall [expr {$start + $fast + $settle}]
+            set move [expr {$fall + $fast + $gap}]
+            set free [expr {$move + $fast + $gap}]
+            set begin [expr {max($move + $fast + $settle, $free + $room)}]
+        }
+        default {
+            error "unknown history '$history'"
+        }
+    }
+    return [dict create move $move free $free fall $fall begin $begin]
+}
+
+# Waves of one instance of the constraint deck. keep tells whether the
+# captured value want equals the stored one. For setup the data moves
+# to want `parameter` before the measured clock's 50% point, for hold it
+# leaves want `parameter` after it; with parameter "" it is settled.
+#
+# A changing Q is clocked in first (bench::constraint_timing). The
+# settled CQ that judges it comes from the same history with the data
+# moved at `move`.
+#
+# A kept Q starts from the operating point of its stored state with the
+# clock low and the data where the probe takes it from, which is where a
+# clocked-in cell ends after a long low phase. That start needs the
+# longest hold for a kept 1 (97 ps at typ_1p20V_25C against 90 ps after
+# a low phase of 0.5 ns), because X, Y and Z have recharged in full. It
+# takes the measured edge of history high.
+#
+# Returns clk, d, begin and clock50 of the measured edge, and last, the
+# end of the last ramp.
+proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew fastest history} {
+    variable start
+    set timing [constraint_timing $data_slew $clock_slew $fastest [expr {$keep ? "high" : $history}]]
+    set begin [dict get $timing begin]
+    set clock_ramp [ramp $clock_slew]
+    set data_ramp [ramp $data_slew]
+    set edges {}
+    set clock_edges {}
+    if {$keep} {
+        set level [expr {$kind eq "setup" && $parameter ne "" ? 1 - $want : $want}]
+    } else {
+        set level [expr {1 - $want}]
+        lappend clock_edges [list $start $fastest] [list [dict get $timing fall] $fastest]
+        if {$kind eq "hold" || $parameter eq ""} {
+            lappend edges [list [dict get $timing move] $fastest]
+        }
+    }
+
+    set last [expr {$begin + $clock_ramp}]
+    if {$parameter ne ""} {
+        set data50 [expr {$kind eq "setup" ? -$parameter : $parameter}]
+        set data_begin [expr {$begin + $clock_ramp / 2.0 + $data50 - $data_ramp / 2.0}]
+        if {$data_begin < [dict get $timing free] - 1e-9} {
+            error [format "%s probe at %.4f ns lies outside its search bounds" $kind $parameter]
+        }
+        lappend edges [list $data_begin $data_slew]
+        set last [expr {max($last, $data_begin + $data_ramp)}]
+    }
+    lappend clock_edges [list $begin $clock_slew]
+    return [dict create clk [wave $vdd 0 $clock_edges] d [wave $vdd $level $edges] \
+        begin $begin clock50 [expr {$begin + $clock_ramp / 2.0}] last $last]
+}
+
+# Spec of one constraint transient at one load. Each changing instance
+# measures its last 50% crossing after the measured edge begins, each
+# kept one the extreme of its Q from the first clock edge on, and every
+# instance returns the final levels of Q and of the recipe's inner
+# nets. settled is {a cq b cq} of the changing instances (ns),
+# histories and parameters one per search (a parameter "" where the
+# search is done). Returns the spec and the measured clock's 50% point
+# of each instance.
+proc bench::constraint_spec {corner recipe kind data_slew clock_slew fastest load settled \
+        histories parameters} {
+    variable start
+    variable constraint_step
+    set vdd [dict get $corner vdd]
+    set spec [dict create step $constraint_step finals {} measures {} may_fail {}]
     set stop 0.0
     set clock50 [dict create]
-    foreach instance {a b} want {1 0} parameter $parameters {
-        set stored [expr {1 - $want}]
-        set cq [dict get $settled $instance]
-        if {$parameter eq ""} {
-            set base $start
-            set d [wave $vdd $want {}]
-            set last [expr {$base + $clock_ramp}]
-        } else {
-            set data50 [expr {$kind eq "setup" ? -$parameter : $parameter}]
-            set offset [expr {$clock_ramp / 2.0 + $data50 - $data_ramp / 2.0}]
-            set base [expr {$start - min(0.0, $offset)}]
-            set data_begin [expr {$base + $offset}]
-            if {$kind eq "setup"} {
-                set d [wave $vdd $stored [list [list $data_begin $data_slew]]]
+    foreach search {a b} want {1 0} history $histories parameter $parameters {
+        set cq [dict get $settled $search]
+        foreach keep {0 1} {
+            set name $search[expr {$keep ? "k" : "c"}]
+            set waves [constraint_waves $vdd $kind $keep $want $parameter $data_slew \
+                $clock_slew $fastest $history]
+            dict set clock50 $name [dict get $waves clock50]
+            set stop [expr {max($stop, [dict get $waves last] + 0.3 + 3.0 * $cq)}]
+            dict set spec instances $name [dict create clk [dict get $waves clk] \
+                d [dict get $waves d] load $load]
+            dict lappend spec finals q$name {*}[lmap net [inner_nets $recipe] {
+                string cat x$name. $net
+            }]
+            if {$keep} {
+                set extreme [expr {$want ? "min" : "max"}]
+                dict lappend spec measures [list m$name \
+                    "$extreme v(q$name) from=[seconds $start]"]
             } else {
-                set d [wave $vdd $want [list [list $data_begin $data_slew]]]
+                set direction [expr {$want ? "rise" : "fall"}]
+                dict lappend spec measures [list t$name [crossing q$name 0.5 $direction $vdd \
+                    [dict get $waves begin] last]]
+                dict lappend spec may_fail t$name
             }
-            set last [expr {max($base + $clock_ramp, $data_begin + $data_ramp)}]
         }
-        dict set clock50 $instance [expr {$base + $clock_ramp / 2.0}]
-        set stop [expr {max($stop, $last + 0.3 + 3.0 * $cq)}]
-        dict set spec $instance [dict create clk [wave $vdd 0 [list [list $base $clock_slew]]] \
-            d $d load $cq_load]
-        set direction [expr {$want ? "rise" : "fall"}]
-        dict lappend spec measures [list t$instance [crossing q$instance 0.5 $direction $vdd 0 last]]
     }
     dict set spec stop $stop
-    set values [run session $spec]
+    return [list $spec $clock50]
+}
 
-    # Near the capture limit the sense stage can take nanoseconds to
-    # resolve. A Q still between the rails gets one longer run before
-    # it counts as an error.
-    foreach instance {a b} {
-        set share [expr {[dict get $values fq$instance] / $vdd}]
-        if {$share > 0.1 && $share < 0.9} {
-            dict set spec stop [expr {$stop + $resolve_more}]
-            set values [run session $spec]
-            break
+# The value (0 or 1) with whose stored and sensed levels, and Q, every
+# inner net of an instance agrees within 10% of the supply at the end of
+# a run with the clock high, or "" while the cell is still deciding
+proc bench::final_value {values recipe instance vdd} {
+    foreach value {0 1} {
+        set levels [list fq$instance $value]
+        foreach {net level} [concat [dict get $recipe stored $value] \
+                [dict get $recipe sensed $value]] {
+            lappend levels fx${instance}_[string tolower $net] $level
+        }
+        set agrees 1
+        foreach {name level} $levels {
+            if {abs([dict get $values $name] / $vdd - $level) > 0.1} {
+                set agrees 0
+                break
+            }
+        }
+        if {$agrees} {
+            return $value
         }
     }
+    return ""
+}
+
+# Runs a constraint spec. Near the capture limit the sense stage can
+# stay undecided for nanoseconds with Q still at its rail, and lose the
+# stored value after that, so a run that ends with any instance still
+# deciding is run once more, longer by the resolve time.
+proc bench::constraint_run {sessionVar corner recipe spec} {
+    upvar 1 $sessionVar session
+    variable resolve_more
+    set vdd [dict get $corner vdd]
+    set values [run session $spec]
+    foreach instance [dict keys [dict get $spec instances]] {
+        if {[final_value $values $recipe $instance $vdd] eq ""} {
+            dict set spec stop [expr {[dict get $spec stop] + $resolve_more}]
+            return [run session $spec]
+        }
+    }
+    return $values
+}
+
+# Settled CQ (ns) of the changing instances after the clocked-in cycle
+# of one grid point and history, as {a cq b cq}
+proc bench::constraint_settled {sessionVar corner recipe data_slew clock_slew fastest load \
+        history} {
+    upvar 1 $sessionVar session
+    set vdd [dict get $corner vdd]
+
+    # a first guess of the run's length, from the load
+    set guess [expr {0.2 + 4.0 * $load}]
+    lassign [constraint_spec $corner $recipe hold $data_slew $clock_slew $fastest $load \
+        [dict create a $guess b $guess] [list $history $history] {"" ""}] spec clock50
+    set values [constraint_run session $corner $recipe $spec]
+    set result [dict create]
+    foreach search {a b} want {1 0} {
+        foreach keep {c k} {
+            if {[final_value $values $recipe $search$keep $vdd] ne $want} {
+                error "settled CQ: instance $search$keep did not end with Q = $want"
+            }
+        }
+        set crossing [dict get $values t${search}c]
+        if {$crossing eq "failed"} {
+            error "settled CQ: Q of instance ${search}c crossed 50% at no time"
+        }
+        dict set result $search [expr {$crossing * 1e9 - [dict get $clock50 ${search}c]}]
+    }
+    return $result
+}
+
+# Probe of a pair of constraint searches at one load, each changing Q
+# clocked in by its own history. kind is setup or hold; in search a the
+# captured value is 1 and in b it is 0. Each
+# search is captured only where its changing Q is captured within 1.1
+# times its settled CQ and its kept Q stays within 10% of its rail, and
+# both cells end decided on the captured value. With with_kept 0 the
+# changing Q alone decides. Returns the two outcomes.
+proc bench::constraint_probe {sessionVar corner recipe kind data_slew clock_slew fastest load \
+        settled histories parameters {with_kept 1}} {
+    upvar 1 $sessionVar session
+    set vdd [dict get $corner vdd]
+    lassign [constraint_spec $corner $recipe $kind $data_slew $clock_slew $fastest $load \
+        $settled $histories $parameters] spec clock50
+    set values [constraint_run session $corner $recipe $spec]
 
     set outcomes {}
-    foreach instance {a b} want {1 0} parameter $parameters {
+    set index 0
+    foreach search {a b} want {1 0} parameter $parameters {
         if {$parameter eq ""} {
             lappend outcomes ""
+            incr index
             continue
         }
-        set crossing [dict get $values t$instance]
+        set crossing [dict get $values t${search}c]
         set cq ""
         if {$crossing ne "failed"} {
-            set cq [expr {$crossing * 1e9 - [dict get $clock50 $instance]}]
+            set cq [expr {$crossing * 1e9 - [dict get $clock50 ${search}c]}]
         }
-        set index [expr {$instance eq "a" ? 0 : 1}]
-        if {[catch {search::outcome $vdd [dict get $values fq$instance] $want \
-                $cq [dict get $settled $instance]} outcome]} {
+        set final [dict get $values fq${search}c]
+        set share [expr {$final / $vdd}]
+        if {[catch {
+            if {[final_value $values $recipe ${search}c $vdd] eq "" && ($share < 0.1 || $share > 0.9)} {
+                set changing not_captured
+            } else {
+                set changing [search::outcome $vdd $final $want $cq [dict get $settled $search]]
+            }
+            set kept [expr {$with_kept ? "not_captured" : "captured"}]
+            if {$with_kept && [final_value $values $recipe ${search}k $vdd] eq $want} {
+                set kept [search::kept $vdd [dict get $values m${search}k] \
+                    [dict get $values fq${search}k] $want]
+            }
+        } outcome]} {
             return -code error -errorcode [list SEARCH $index] \
                 [format "%s at %.4f ns: %s" $kind $parameter $outcome]
         }
-        lappend outcomes $outcome
+        lappend outcomes [expr {$changing eq "captured" && $kept eq "captured"
+            ? "captured" : "not_captured"}]
+        incr index
     }
     return $outcomes
 }

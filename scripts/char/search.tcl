@@ -39,6 +39,18 @@ proc search::outcome {vdd final want cq settled} {
     return captured
 }
 
+# Outcome of a probe whose Q must keep its value want, from the
+# farthest Q went from that rail and Q's final level
+proc search::kept {vdd extreme final want} {
+    foreach level [list $extreme $final] {
+        set share [expr {$level / $vdd}]
+        if {$want ? $share < 0.9 : $share > 0.1} {
+            return not_captured
+        }
+    }
+    return captured
+}
+
 # Finds the boundary between not_captured (below) and captured
 # (above). probe is a command prefix called with a parameter; it
 # returns an outcome or raises an error. Both ends of the first bracket

@@ -3,13 +3,17 @@
 # ------------------------------------------------------------------
 # tclsh char_ngspice_cell.tcl NAME=VALUE ...
 #
-# Transients. Instance a starts with Q = q_a and b with Q = q_b. At
-# the clock's first rising 50% crossing, a data level held from setup_X
-# before the crossing to hold_X after it is captured, and Q makes a
-# straight edge of `edge` ns whose 50% point is cq_X after the crossing.
-# Data crossing 50% inside that window leaves Q at its old value. The
-# PWL sources come from the alter commands, and the run ends at the
-# tran stop time.
+# Transients. Instance X starts with Q = q_X. At each rising 50%
+# crossing of its clock, a data level held from setup_X before the
+# crossing to hold_X after it is captured, and Q makes a straight edge
+# of `edge` ns whose 50% point is cq_X after the crossing. Data crossing
+# 50% inside that window leaves Q at its old value, or flips it in an
+# instance whose name ends in k, as a kept Q is lost. A setting named
+# by the instance's first letter serves each instance without its own
+# (setup_a serves ac and ak). The inner nets of mav_cbff_1 follow the
+# final Q as they do with the clock high (QN and SB opposite to Q, QI
+# and RB equal to it). The PWL sources come from the alter commands,
+# and the run ends at the tran stop time.
 #
 # Operating points. source reads the deck's sources and .nodeset, and
 # each node sits at its seed plus shift:NODE volts, and plus high:NODE
@@ -26,12 +30,9 @@ array set given {
     vdd     1.2
     q_a     0
     q_b     1
-    setup_a 0.05
-    setup_b 0.05
-    hold_a  0.05
-    hold_b  0.05
-    cq_a    0.1
-    cq_b    0.1
+    setup   0.05
+    hold    0.05
+    cq      0.1
     edge    0.04
 }
 foreach pair $argv {
@@ -90,42 +91,63 @@ proc crossings {points level} {
 # ------------------------------------------------------------------
 # Model cell
 # ------------------------------------------------------------------
+# Setting of an instance, by its own name, its first letter or alone
+proc setting {name instance} {
+    global given
+    foreach key [list ${name}_$instance ${name}_[string index $instance 0] $name] {
+        if {[info exists given($key)]} {
+            return $given($key)
+        }
+    }
+    error "no setting $name for instance $instance"
+}
+
 # Q of one instance as a PWL
 proc q_wave {instance stop} {
     global given vdd waves
-    set old $given(q_$instance)
-    set flat [list 0.0 [expr {$old * $vdd}] $stop [expr {$old * $vdd}]]
+    set old [setting q $instance]
+    set points [list 0.0 [expr {$old * $vdd}]]
     if {![info exists waves(clk$instance)] || ![info exists waves(d$instance)]} {
-        return $flat
+        return [concat $points [list $stop [expr {$old * $vdd}]]]
     }
-    set rising {}
-    foreach crossing [crossings $waves(clk$instance) [expr {$vdd / 2.0}]] {
-        if {[lindex $crossing 1] eq "rise"} {
-            set rising [lindex $crossing 0]
-            break
-        }
-    }
-    if {$rising eq ""} {
-        return $flat
-    }
-
-    set begin [expr {$rising - $given(setup_$instance)}]
-    set end [expr {$rising + $given(hold_$instance)}]
-    foreach crossing [crossings $waves(d$instance) [expr {$vdd / 2.0}]] {
-        set time [lindex $crossing 0]
-        if {$time > $begin && $time < $end} {
-            return $flat
-        }
-    }
-    set new [expr {[value_at $waves(d$instance) [expr {($begin + $end) / 2.0}]] > $vdd / 2.0}]
-    if {$new == $old} {
-        return $flat
-    }
-    set middle [expr {$rising + $given(cq_$instance)}]
     set half [expr {$given(edge) / 2.0}]
-    return [list 0.0 [expr {$old * $vdd}] [expr {$middle - $half}] [expr {$old * $vdd}] \
-        [expr {$middle + $half}] [expr {$new * $vdd}] [expr {max($stop, $middle + $half)}] \
-        [expr {$new * $vdd}]]
+    foreach crossing [crossings $waves(clk$instance) [expr {$vdd / 2.0}]] {
+        lassign $crossing rising way
+        if {$way ne "rise"} continue
+        set begin [expr {$rising - [setting setup $instance]}]
+        set end [expr {$rising + [setting hold $instance]}]
+        set violated 0
+        foreach data [crossings $waves(d$instance) [expr {$vdd / 2.0}]] {
+            set time [lindex $data 0]
+            if {$time > $begin && $time < $end} {
+                set violated 1
+            }
+        }
+        if {$violated} {
+            set new [expr {[string index $instance end] eq "k" ? 1 - $old : $old}]
+        } else {
+            set new [expr {[value_at $waves(d$instance) [expr {($begin + $end) / 2.0}]] > $vdd / 2.0}]
+        }
+        if {$new != $old} {
+            set middle [expr {$rising + [setting cq $instance]}]
+            lappend points [expr {$middle - $half}] [expr {$old * $vdd}] \
+                [expr {$middle + $half}] [expr {$new * $vdd}]
+            set old $new
+        }
+    }
+    return [concat $points [list [expr {max($stop, [lindex $points end-1] + 1.0)}] \
+        [expr {$old * $vdd}]]]
+}
+
+# Least or greatest value of a PWL between two times
+proc extreme {points kind from to} {
+    set values [list [value_at $points $from] [value_at $points $to]]
+    foreach {time value} $points {
+        if {$time > $from && $time < $to} {
+            lappend values $value
+        }
+    }
+    return [tcl::mathfunc::$kind {*}$values]
 }
 
 # ------------------------------------------------------------------
@@ -140,15 +162,21 @@ proc failed {name line} {
     puts " $line failed!"
 }
 
-# meas tran NAME when v(NODE)=LEVEL rise|fall=WHICH from=TIME
+# meas tran NAME when v(NODE)=LEVEL rise|fall=WHICH from=TIME, and
+# meas tran NAME min|max v(NODE) from=TIME
 proc measure {line} {
     global stop
-    if {![regexp {^meas tran (\S+) when v\((q[ab])\)=(\S+) (rise|fall)=(\S+) from=(\S+)$} \
-            $line -> name node level direction which from]} {
+    if {[regexp {^meas tran (\S+) (min|max) v\(q([a-z]+)\) from=(\S+)$} \
+            $line -> name kind instance from]} {
+        answer $name [extreme [q_wave $instance $stop] $kind [expr {$from * 1e9}] $stop]
+        return
+    }
+    if {![regexp {^meas tran (\S+) when v\(q([a-z]+)\)=(\S+) (rise|fall)=(\S+) from=(\S+)$} \
+            $line -> name instance level direction which from]} {
         puts "Error: measure [lindex $line 2] is not one the model answers"
         return
     }
-    set points [q_wave [string index $node 1] $stop]
+    set points [q_wave $instance $stop]
     set times {}
     foreach crossing [crossings $points $level] {
         lassign $crossing time way
@@ -208,16 +236,21 @@ while {[gets stdin line] >= 0} {
         {^quit$}         { exit 0 }
         {^echo (.*)$}    { puts [lindex $match 1] }
         {^destroy all$}  { array unset waves }
-        {^alter @v(clk|d)([ab])\[pwl\] = (.*)$} {
+        {^alter @v(clk|d)([a-z]+)\[pwl\] = (.*)$} {
             set waves([lindex $match 1][lindex $match 2]) [pwl_points [lindex $match 3]]
         }
-        {^alter cl[ab] = }      {}
+        {^alter cl[a-z]+ = }    {}
         {^tran \S+ (\S+) }      { set stop [expr {[lindex $match 1] * 1e9}] }
         {^meas tran }           { measure $line }
-        {^let (fq[ab]) = v\((q[ab])\)\[length\(time\)-1\]$} {
-            set node [lindex $match 2]
+        {^let (fq[a-z]+) = v\(q([a-z]+)\)\[length\(time\)-1\]$} {
             dict set results [lindex $match 1] \
-                [value_at [q_wave [string index $node 1] $stop] $stop]
+                [value_at [q_wave [lindex $match 2] $stop] $stop]
+        }
+        {^let (fx[a-z]+_[a-z]+) = v\(x([a-z]+)\.([a-z]+)\)\[length\(time\)-1\]$} {
+            lassign [lrange $match 1 end] name instance net
+            set q [expr {[value_at [q_wave $instance $stop] $stop] / $vdd}]
+            set share [expr {$net in {qn sb} ? 1.0 - $q : $q}]
+            dict set results $name [expr {$share * $vdd}]
         }
         {^source (.*)$}  { read_deck [lindex $match 1] }
         {^op$}           {}
