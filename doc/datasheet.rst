@@ -229,3 +229,76 @@ The least charge of each storage node that flips Q is given in the
 upset document, Section 2, for both cells at both CI corners. The
 weakest node of mav_cbff_1 takes 14.2 fC at typ (QN, Q = 0, CLK low),
 against 15.5 fC for the master node of sg13g2_dfrbp_1.
+
+4 Setup and hold in the Liberty
+===============================
+
+Each setup and hold of the Liberty of mav_cbff_1 is the longest that the
+cell needs in three cases, each at the smallest and the largest load of
+the delay tables (1 fF and 0.3 pF). A changing Q is clocked in through
+one cycle and is captured when its CQ grows by at most 10% over the
+settled CQ of the same cycle. A kept Q already holds the value that D
+brings, and it must stay within 10% of its rail throughout. The cycle
+before the measured edge differs by case, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - Cycle before the measured edge
+   * - changing Q, history high
+     - D moves to the captured value while CLK is high, so the bridge
+       turns on, and CLK is low for 0.5 ns before the edge
+   * - changing Q, history low
+     - D moves after CLK has fallen, at least 0.5 ns before the edge
+   * - kept Q
+     - CLK has been low long enough for every node of the cell to settle
+
+Each data edge takes the history in which its changing Q needs the
+longer constraint at the first grid point, which is history high for
+setup and history low for hold at both CI corners. A kept 1 sets the
+hold of falling D, because the slave no longer helps SB fall once Q is
+already 1.
+
+The comparison bench measures the same cases at the first grid point
+(18.6 ps ramps), with searches that resolve 1 ps where the characteriser
+stops at a 5 ps bracket. The table gives the committed Liberty beside
+the bench, in ps, from ``signoff run signoff/mavote.toml`` in
+``bash .ci/run`` of commit 5234d50 (rows lib_setup_rise to lib_hold_rise,
+which allow the Liberty to be at most 2 ps short).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 13 13 28
+
+   * - Constraint
+     - Liberty, typ
+     - bench, typ
+     - Liberty, slow
+     - bench, slow
+     - Case that sets it
+   * - setup, D rising
+     - 0.0
+     - -0.8
+     - 3.1
+     - 1.6
+     - changing Q, history high, 1 fF
+   * - setup, D falling
+     - 65.6
+     - 66.4
+     - 125.0
+     - 124.2
+     - changing Q, history high, 1 fF
+   * - hold, D falling
+     - 96.9
+     - 96.1
+     - 153.1
+     - 152.3
+     - kept Q, 1 fF and 0.3 pF
+   * - hold, D rising
+     - 125.0
+     - 124.2
+     - 209.4
+     - 207.8
+     - changing Q, history low, 1 fF

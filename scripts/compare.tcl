@@ -215,31 +215,15 @@ proc compare::clock_points {ramp {history change} {lib 0}} {
 
 # D of one probe. kind setup: the other value until edge - parameter,
 # then the value. hold: the value from settle to edge + parameter,
-# then the other value. settled: the value from settle on.
-#
-# With history keep the slot holds the value from the start. hold: the
-# value until edge + parameter, then the other value. setup: the other
-# value until edge - parameter, then the value.
+# then the other value, or with history keep the value from the start.
+# settled: the value from settle on.
 proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
     variable edge
-    lassign [phases $lib $history] - - settle
-    set other [expr {1 - $value}]
-    if {$history eq "keep"} {
-        switch -- $kind {
-            setup {
-                set time [expr {$edge - $parameter}]
-                return [list 0 $other $time $other [expr {$time + $ramp}] $value]
-            }
-            hold {
-                set time [expr {$edge + $parameter}]
-                return [list 0 $value $time $value [expr {$time + $ramp}] $other]
-            }
-        }
-        fail "unknown kept probe kind '$kind'"
-    }
-    if {$history ni {change high low}} {
+    if {$history ni {change high low keep}} {
         fail "unknown probe history '$history'"
     }
+    lassign [phases $lib $history] - - settle
+    set other [expr {1 - $value}]
     switch -- $kind {
         setup {
             set time [expr {$edge - $parameter}]
@@ -247,6 +231,9 @@ proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
         }
         hold {
             set time [expr {$edge + $parameter}]
+            if {$history eq "keep"} {
+                return [list 0 $value $time $value [expr {$time + $ramp}] $other]
+            }
             return [list 0 $other $settle $other [expr {$settle + $ramp}] $value \
                 $time $value [expr {$time + $ramp}] $other]
         }
@@ -447,8 +434,10 @@ proc compare::search_name {search} {
 proc compare::run_conditions {probes searches} {
     variable vdd
     variable lib
-    variable conditions
     set results [lrepeat [llength $probes] ""]
+    set conditions [lsort -unique [lmap search $searches {
+        string cat [lindex $search 2]_[lindex $search 3]
+    }]]
     foreach condition $conditions {
         set indices {}
         set group {}

@@ -233,6 +233,21 @@ test compare-against-liberty {the Liberty's shortfall is the bench's longest min
         }]
 } -result {{setup_rise_high_small setup_rise_low_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short} {-2.0 0.0 18.7 -5.0}}
 
+test compare-run-conditions-paper {the paper's environment runs its one condition} -setup {
+    rename compare::timing_run saved_timing_run
+    proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
+        lmap probe $probes {expr {$probe eq "" ? "" : [list $probe $load $until]}}
+    }
+    set compare::lib 0
+    set compare::vdd 1.2
+} -body {
+    compare::run_conditions {{setup 1 0.1 change} {hold 0 0.3 change}} \
+        {{setup 1 change small} {hold 0 change small}}
+} -cleanup {
+    rename compare::timing_run ""
+    rename saved_timing_run compare::timing_run
+} -result [list [list {setup 1 0.1 change} "" ""] [list {hold 0 0.3 change} "" ""]]
+
 # Results come back in the order of the searches when the conditions
 # are interleaved, each condition in its own run at its own load.
 test compare-run-conditions {each condition runs apart and its results return in order} -setup {

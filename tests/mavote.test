@@ -118,7 +118,7 @@ test compare-usage {compare without a cell fails with its usage} -setup {
     set copy [scratch_copy]
 } -body {
     mavote $copy compare
-} -result {1 {mavote: usage: compare CELL [--corner NAME] [--lib]}}
+} -result {1 {mavote: usage: compare CELL [--corner NAME] [--lib [--liberty FILE]]}}
 
 test compare-unknown-cell {compare of a cell in neither the library nor the kit fails} -setup {
     set copy [scratch_copy]

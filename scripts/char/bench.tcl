@@ -564,7 +564,7 @@ proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew 
 
 # Spec of one constraint transient at one load. Each changing instance
 # measures its last 50% crossing after the measured edge begins, each
-# kept one the extreme of its Q from the first clock edge on, and every
+# kept one the extreme of its Q over the whole run, and every
 # instance returns the final levels of Q and of the recipe's inner
 # nets. settled is {a cq b cq} of the changing instances (ns),
 # histories and parameters one per search (a parameter "" where the
@@ -679,11 +679,11 @@ proc bench::constraint_settled {sessionVar corner recipe data_slew clock_slew fa
 
 # Probe of a pair of constraint searches at one load, each changing Q
 # clocked in by its own history. kind is setup or hold; in search a the
-# captured value is 1 and in b it is 0. Each
-# search is captured only where its changing Q is captured within 1.1
-# times its settled CQ and its kept Q stays within 10% of its rail, and
-# both cells end decided on the captured value. With with_kept 0 the
-# changing Q alone decides. Returns the two outcomes.
+# captured value is 1 and in b it is 0. Each search is captured only
+# where its changing Q is captured within 1.1 times its settled CQ and
+# its kept Q stays within 10% of its rail, and both cells end decided on
+# the captured value. With with_kept 0 the changing Q alone decides.
+# Returns the two outcomes.
 proc bench::constraint_probe {sessionVar corner recipe kind data_slew clock_slew fastest load \
         settled histories parameters {with_kept 1}} {
     upvar 1 $sessionVar session
