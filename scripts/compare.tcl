@@ -215,8 +215,10 @@ proc compare::clock_points {ramp {history change} {lib 0}} {
 
 # D of one probe. kind setup: the other value until edge - parameter,
 # then the value. hold: the value from settle to edge + parameter,
-# then the other value, or with history keep the value from the start.
-# settled: the value from settle on.
+# then the other value. settled: the value from settle on. A kept probe
+# starts from the operating point of its value with CLK low and D at
+# the other value, as the characteriser's does, and so takes the same
+# waves.
 proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
     variable edge
     if {$history ni {change high low keep}} {
@@ -231,9 +233,6 @@ proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
         }
         hold {
             set time [expr {$edge + $parameter}]
-            if {$history eq "keep"} {
-                return [list 0 $value $time $value [expr {$time + $ramp}] $other]
-            }
             return [list 0 $other $settle $other [expr {$settle + $ramp}] $value \
                 $time $value [expr {$time + $ramp}] $other]
         }

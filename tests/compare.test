@@ -286,9 +286,11 @@ test compare-data-hold {a hold probe holds the value until the edge plus the par
     lmap item [compare::data_points hold 1 0.05 0.02] {format %.4g $item}
 } -result {0 0 3.5 0 3.52 1 5.05 1 5.07 0}
 
-test compare-data-keep-hold {a kept hold probe holds the value from the start} -body {
-    lmap item [compare::data_points hold 1 0.05 0.02 keep] {format %.4g $item}
-} -result {0 1 5.05 1 5.07 0}
+test compare-data-keep-hold {a kept hold probe starts at the other value, as a changing one} -body {
+    list [lmap item [compare::data_points hold 1 0.05 0.02 keep 1] {format %.4g $item}] \
+        [expr {[compare::data_points hold 1 0.05 0.02 keep 1]
+            eq [compare::data_points hold 1 0.05 0.02 high 1]}]
+} -result [list [lmap item [compare::data_points hold 1 0.05 0.02 high 1] {format %.4g $item}] 1]
 
 test compare-data-keep-setup {a kept setup probe starts at the other value and returns} -body {
     lmap item [compare::data_points setup 0 0.05 0.02 keep] {format %.4g $item}

@@ -40,7 +40,7 @@ module mav_cbff_1 (CLK, D, Q);
   specify
     (posedge CLK => (Q +: D))           = (0.092, 0.220);
     $setuphold (posedge CLK, posedge D, 0.000, 0.125, notifier);
-    $setuphold (posedge CLK, negedge D, 0.066, 0.097, notifier);
+    $setuphold (posedge CLK, negedge D, 0.066, 0.100, notifier);
   endspecify
 endmodule
 

@@ -521,11 +521,13 @@ proc bench::constraint_timing {data_slew clock_slew fastest history} {
 # moved at `move`.
 #
 # A kept Q starts from the operating point of its stored state with the
-# clock low and the data where the probe takes it from, which is where a
-# clocked-in cell ends after a long low phase. That start needs the
-# longest hold for a kept 1 (97 ps at typ_1p20V_25C against 90 ps after
-# a low phase of 0.5 ns), because X, Y and Z have recharged in full. It
-# takes the measured edge of history high.
+# clock low and D at the other value, which is where a cell ends that
+# has sat with its clock stopped. For a hold probe D moves to the stored
+# value at `move` of history high. That start needs the longest hold for
+# a kept 1 at the first grid point, longer than with D held at the
+# stored value from the start or after a clocked-in cycle with a low
+# phase of 0.5 ns, because X, Y and Z have settled in full with D low.
+# It takes the measured edge of history high.
 #
 # Returns clk, d, begin and clock50 of the measured edge, and last, the
 # end of the last ramp.
@@ -538,7 +540,10 @@ proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew 
     set edges {}
     set clock_edges {}
     if {$keep} {
-        set level [expr {$kind eq "setup" && $parameter ne "" ? 1 - $want : $want}]
+        set level [expr {$parameter eq "" ? $want : 1 - $want}]
+        if {$kind eq "hold" && $parameter ne ""} {
+            lappend edges [list [dict get $timing move] $fastest]
+        }
     } else {
         set level [expr {1 - $want}]
         lappend clock_edges [list $start $fastest] [list [dict get $timing fall] $fastest]

@@ -10,7 +10,9 @@
 # 50% inside that window leaves Q at its old value, or flips it in an
 # instance whose name ends in k, as a kept Q is lost. A setting named
 # by the instance's first letter serves each instance without its own
-# (setup_a serves ac and ak). The inner nets of mav_cbff_1 follow the
+# (setup_a serves ac and ak). dip_X moves Q of instance X to that share
+# of the supply for 0.1 ns, 0.2 ns after its last edge, and back. The
+# inner nets of mav_cbff_1 follow the
 # final Q as they do with the clock high (QN and SB opposite to Q, QI
 # and RB equal to it). The PWL sources come from the alter commands,
 # and the run ends at the tran stop time.
@@ -134,6 +136,12 @@ proc q_wave {instance stop} {
                 [expr {$middle + $half}] [expr {$new * $vdd}]
             set old $new
         }
+    }
+    if {[info exists given(dip_$instance)] && [info exists rising]} {
+        set low [expr {$given(dip_$instance) * $vdd}]
+        set begin [expr {max($rising, [lindex $points end-1]) + 0.2}]
+        lappend points $begin [expr {$old * $vdd}] [expr {$begin + 0.05}] $low \
+            [expr {$begin + 0.1}] $low [expr {$begin + 0.15}] [expr {$old * $vdd}]
     }
     return [concat $points [list [expr {max($stop, [lindex $points end-1] + 1.0)}] \
         [expr {$old * $vdd}]]]
