@@ -253,7 +253,9 @@ before the measured edge differs by case, as the table below gives.
    * - changing Q, history low
      - D moves after CLK has fallen, at least 0.5 ns before the edge
    * - kept Q
-     - CLK has been low long enough for every node of the cell to settle
+     - CLK has been low with D at the other value long enough for every
+       node of the cell to settle, and D returns to the stored value
+       before a hold probe
 
 Each data edge takes the history in which its changing Q needs the
 longer constraint at the first grid point, which is history high for
@@ -264,9 +266,9 @@ already 1.
 The comparison bench measures the same cases at the first grid point
 (18.6 ps ramps), with searches that resolve 1 ps where the characteriser
 stops at a 5 ps bracket. The table gives the committed Liberty beside
-the bench, in ps, from ``signoff run signoff/mavote.toml`` in
-``bash .ci/run`` of commit 5234d50 (rows lib_setup_rise to lib_hold_rise,
-which allow the Liberty to be at most 2 ps short).
+the bench, in ps, as ``tclsh mavote.tcl compare mav_cbff_1 --lib``
+printed them at commit ad5a504 (signoff's rows lib_setup_rise to
+lib_hold_rise allow the Liberty to be at most 2 ps short).
 
 .. list-table::
    :header-rows: 1
@@ -291,10 +293,10 @@ which allow the Liberty to be at most 2 ps short).
      - 124.2
      - changing Q, history high, 1 fF
    * - hold, D falling
-     - 96.9
-     - 96.1
-     - 153.1
-     - 152.3
+     - 100.0
+     - 100.0
+     - 162.5
+     - 162.5
      - kept Q, 1 fF and 0.3 pF
    * - hold, D rising
      - 125.0

@@ -461,3 +461,73 @@ the cell in both stored states and at both ends of the load range.
      - high
      - Probes keep Q too, clocked in, at 1 fF and 0.3 pF.
      - Rows lib_setup_rise to lib_hold_rise.
+
+7 Findings of the review of the hold repair
+===========================================
+
+A helper that had not built it read the characteriser's constraint
+probes, the comparison bench's lib mode, their tests and the plan's
+Sections 8 and 9, and ran decks of its own on the extracted cell at both
+CI corners with ideal ramps, a 12 ns tail and a final check that the
+cell had decided. The table below gives each finding as for Section 3.
+F1 and F7 were mended after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A stored 1 whose clock has stopped with D low is lost when D
+       rises before the edge and falls after it, for holds up to
+       100.5 ps at typ and 163 ps at slow, where the Liberty said 96.9
+       and 153.1 ps.
+     - high
+     - The kept probe starts from the operating point with D at the
+       other value, and D moves to the stored value before the edge.
+     - bench::constraint_waves, the bench's keep condition and rows
+       lib_hold_fall and lib_hold_rise.
+   * - F2
+     - With D arriving at the Liberty's setup and leaving at its hold,
+       a stored 1 needs 108.5 ps of hold at typ and 176 ps at slow, and
+       a changing Q is captured 1.21 times its settled CQ late.
+     - high
+     - Search hold with the arriving edge at the grid point's setup.
+     - Not built. Pending row plan:check:liberty_interdependence.
+   * - F3
+     - After a long idle at the largest slews (2.507 ns) a changing Q
+       needs 1% to 2% more hold than the Liberty gives (typ rising D 173
+       against 170 ps, slow rising D 324 against 316 ps).
+     - low
+     - A history that starts from the operating point.
+     - Not built. The gap lies within the specification's 5%.
+   * - F4
+     - In history high the settled CQ has the bridge on while a setup
+       probe's own cycle does not, so setup for falling D at typ is
+       65.6 ps against 48 to 50 ps from the probe's own cycle.
+     - low
+     - A settled CQ from the setup probe's own cycle.
+     - Not built. It errs on the safe side, which the rows do not judge.
+   * - F5
+     - A changing Q left between the rails after the longer run stops
+       the corner, where the plan's Section 8 counts it as not captured.
+     - low
+     - Count it as not captured, as a kept Q already is.
+     - Not built. Pending row plan:check:undecided_outcome.
+   * - F6
+     - The comparison bench takes the characteriser's histories, search
+       code and storage nets, and runs at the first grid point alone, so
+       it cannot find a history that neither models.
+     - medium
+     - A second bench with histories of its own.
+     - Not built. F1 and F2 were found by the review's own decks.
+   * - F7
+     - The kept probe's extreme taken as max for a stored 1 passed every
+       test, so a dip that recovers would count as kept.
+     - low
+     - A model cell whose kept Q dips and recovers.
+     - tests/char.test kept-probe-1.3, which fails on that change.
