@@ -14,7 +14,6 @@ namespace eval char {
     variable root [file dirname $script_folder]
     variable config signoff/mavote.toml
 
-    variable recipes $library::recipes
 
     variable header_attributes {
         {delay_model                    bare}
@@ -427,9 +426,8 @@ proc char::constraint_point {point smallest largest histories specs upper} {
 
 # ------------------------------------------------------------------ one cell
 proc char::characterise {cell corner kit netlist} {
-    variable recipes
     variable ng
-    set recipe [dict get $recipes $cell]
+    set recipe [dict get $library::recipes $cell]
     set vdd [dict get $corner vdd]
     set clock [dict get $recipe clock]
     set data [dict get $recipe data]
@@ -810,7 +808,6 @@ proc char::child_output {channel} {
 
 # ------------------------------------------------------------------ main
 proc char::main {arguments} {
-    variable recipes
     variable root
     set corner_name ""
     set jobs 1
@@ -845,7 +842,7 @@ proc char::main {arguments} {
         if {$cell ni $library} {
             fail "unknown cell '$cell' (library: [join $library {, }])"
         }
-        if {![dict exists $recipes $cell]} {
+        if {![dict exists $library::recipes $cell]} {
             fail "$cell: no characterisation recipe"
         }
         if {![file exists [file join $root build extracted $cell.spice]]} {

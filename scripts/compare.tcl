@@ -815,8 +815,8 @@ proc compare::liberty_first {path cell_name} {
         set timing [liberty_timing $pin_body $type "$path: pin $pin of $cell_name"]
         foreach {kind name} $tables {
             set what "$path: $type timing of pin $pin of $cell_name"
-            set statement [liberty_statement $timing $kind * $what]
-            if {[catch {liberty::table $statement $library "$what, $kind"} table]} {
+            if {[catch {liberty::table [liberty::group $timing $kind * $what] $library \
+                    "$what, $kind"} table]} {
                 fail $table
             }
             first_point $table $library "$what, $kind" $time_scale $load_scale
@@ -825,29 +825,20 @@ proc compare::liberty_first {path cell_name} {
     }
 
     set pin_body [liberty_group $cell pin Q "$path: cell $cell_name"]
-    set found [liberty::attributes $pin_body max_capacitance]
-    if {[llength $found] != 1} {
-        fail "$path: pin Q of $cell_name has [expr {[llength $found] ? [llength $found] : "no"}] max_capacitance"
-    }
-    if {[catch {liberty::number [lindex $found 0] "$path: max_capacitance of pin Q"} value]} {
+    if {[catch {liberty::number [liberty::single_attribute $pin_body max_capacitance \
+            "$path: pin Q of $cell_name"] "$path: max_capacitance of pin Q"} value]} {
         fail $value
     }
     dict set figures max_capacitance [expr {$load_scale * $value}]
     return $figures
 }
 
-# The one group of a kind and name in statements
-proc compare::liberty_statement {statements kind name what} {
-    set found [liberty::groups $statements $kind $name]
-    if {[llength $found] != 1} {
-        set group [expr {$name eq "*" ? $kind : "$kind $name"}]
-        fail "$what has [expr {[llength $found] ? [llength $found] : "no"}] $group"
-    }
-    return [lindex $found 0]
-}
-
+# Body of the one group of a kind and name in statements
 proc compare::liberty_group {statements kind name what} {
-    return [liberty::body [liberty_statement $statements $kind $name $what]]
+    if {[catch {liberty::body [liberty::group $statements $kind $name $what]} body]} {
+        fail $body
+    }
+    return $body
 }
 
 # Body of the one timing group of a type related to CLK
@@ -914,7 +905,7 @@ proc compare::first_point {table library what time_scale load_scale} {
     }
 }
 
-# Lib-mode figures in print order, each setup and hold with its four
+# Lib-mode figures in print order, each setup and hold with its six
 # conditions, its longest, the Liberty's value and the Liberty's
 # shortfall against the longest
 proc compare::against_liberty {figures reference} {

@@ -196,7 +196,7 @@ test compare-keep-toy-never {a kept Q left at VDD/2 is not captured} -body {
     toy_keep compare_keep_never 1
 } -result not_captured
 
-test compare-longest-first {the longest of four conditions, first} -body {
+test compare-longest-first {the longest of six conditions, first} -body {
     set figures {}
     foreach name {setup_rise setup_fall hold_fall hold_rise} {
         set figures [dict merge $figures [conditions $name {0.09 0.01 0.02 0.03 0.04 0.05}]]
@@ -205,7 +205,7 @@ test compare-longest-first {the longest of four conditions, first} -body {
     lmap name {setup_rise setup_fall hold_fall hold_rise} {dict get $longest $name}
 } -result {0.09 0.09 0.09 0.09}
 
-test compare-longest-last {the longest of four conditions, last} -body {
+test compare-longest-last {the longest of six conditions, last} -body {
     set figures {}
     foreach name {setup_rise setup_fall hold_fall hold_rise} values {
         {0.01 0.02 0.03 0.04 0.05 0.09} {-0.05 -0.04 -0.03 -0.06 -0.07 -0.01}
@@ -351,11 +351,11 @@ test compare-liberty-garbled {a Liberty that does not parse fails} -body {
 
 test compare-liberty-no-cell {a Liberty without the cell fails} -body {
     compare::liberty_first $liberty mav_cbff_2
-} -returnCodes error -errorCode COMPARE -match glob -result {*compare_liberty.lib has no cell mav_cbff_2}
+} -returnCodes error -errorCode COMPARE -match glob -result {*compare_liberty.lib has no cell (mav_cbff_2)}
 
 test compare-liberty-no-pin {a Liberty without pin Q fails} -body {
     compare::liberty_first [edited_liberty no_pin {pin \(Q\)} {pin (QB)}] mav_cbff_1
-} -returnCodes error -errorCode COMPARE -match glob -result {*: cell mav_cbff_1 has no pin Q}
+} -returnCodes error -errorCode COMPARE -match glob -result {*: cell mav_cbff_1 has no pin (Q)}
 
 test compare-liberty-no-timing {a Liberty without a hold_rising timing fails} -body {
     compare::liberty_first [edited_liberty no_timing {hold_rising} {hold_falling}] mav_cbff_1

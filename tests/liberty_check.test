@@ -323,7 +323,7 @@ proc characteriser_toggle {folder netlist slew leak} {
     set ::env(PDK) ihp-sg13g2
     set deck [file join $folder $::cell.sp]
     set handle [open $deck w]
-    puts -nonewline $handle [bench::deck $::cell $corner $netlist [dict get $char::recipes $::cell]]
+    puts -nonewline $handle [bench::deck $::cell $corner $netlist [dict get $library::recipes $::cell]]
     close $handle
 
     set ng [session::open_session $folder]
