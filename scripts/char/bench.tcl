@@ -12,6 +12,7 @@ namespace eval bench {
     variable settle       0.5
     variable gap          0.2
     variable precharge    0.5
+    variable short        0.05
     variable resolve_more 5.0
 
     # largest step of a constraint run (ns); a step of 2 ps moves the
@@ -474,19 +475,31 @@ proc bench::constraint_bounds {kind data_slew clock_slew} {
 # Clock and data timing (ns) shared by every probe of one grid point
 # and history. A changing Q is clocked in by a clock pulse at the
 # fastest slew that starts at `start`, and the data of a hold probe
-# moves to the captured value at `move`. In history high it moves
-# `settle` after the pulse has risen, so the bridge turns on, and the
-# low phase before the measured edge lasts `precharge`. In history low
-# the pulse lasts `settle`, the data moves `gap` after it has fallen and
-# is settled for at least `settle` before the measured edge. Either way
-# the measured edge begins at `begin`, late enough that the earliest
-# data edge of the search range follows the move.
-proc bench::constraint_timing {data_slew clock_slew fastest history} {
+# moves to the captured value at `move`, at move_slew (the fastest slew
+# where not given). In history high it moves `settle` after the pulse
+# has risen, so the bridge turns on, and the low phase before the
+# measured edge lasts `precharge`. In history low the pulse lasts
+# `settle`, the data moves `gap` after it has fallen and is settled for
+# at least `settle` before the measured edge. Either way the measured
+# edge begins at `begin`, late enough that the earliest data edge of
+# the search range follows the move.
+#
+# A setup probe keeps the data at the other value through the pulse,
+# so its settled CQ comes from the same cycle with the data moved
+# early in the low phase, at `reference` and reference_slew: in history
+# low at `move`, in history high `short` after the clock has fallen, at
+# the fastest slew, which alone settles in a low phase of `precharge`.
+proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew ""}} {
     variable start
     variable settle
     variable gap
+    variable short
     variable precharge
+    if {$move_slew eq ""} {
+        set move_slew $fastest
+    }
     set fast [ramp $fastest]
+    set move_ramp [ramp $move_slew]
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
     set early [lindex [constraint_bounds setup $data_slew $clock_slew] 1]
@@ -494,21 +507,26 @@ proc bench::constraint_timing {data_slew clock_slew fastest history} {
     switch -- $history {
         high {
             set move [expr {$start + $fast + $settle}]
-            set free [expr {$move + $fast + $gap}]
+            set free [expr {$move + $move_ramp + $gap}]
             set begin [expr {max($free + $fast + $precharge, $free + $room)}]
             set fall [expr {$begin - $precharge - $fast}]
+            set reference [expr {$fall + $fast + $short}]
+            set reference_slew $fastest
         }
         low {
             set fall [expr {$start + $fast + $settle}]
             set move [expr {$fall + $fast + $gap}]
-            set free [expr {$move + $fast + $gap}]
-            set begin [expr {max($move + $fast + $settle, $free + $room)}]
+            set free [expr {$move + $move_ramp + $gap}]
+            set begin [expr {max($move + $move_ramp + $settle, $free + $room)}]
+            set reference $move
+            set reference_slew $move_slew
         }
         default {
             error "unknown history '$history'"
         }
     }
-    return [dict create move $move free $free fall $fall begin $begin]
+    return [dict create move $move move_slew $move_slew free $free fall $fall begin $begin \
+        reference $reference reference_slew $reference_slew]
 }
 
 # Waves of one instance of the constraint deck. keep tells whether the
