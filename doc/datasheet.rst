@@ -236,8 +236,10 @@ against 15.5 fC for the master node of sg13g2_dfrbp_1.
 Each setup and hold of the Liberty of mav_cbff_1 is the longest that the
 cell needs in three cases, each at the smallest and the largest load of
 the delay tables (1 fF and 0.3 pF). A changing Q is clocked in through
-one cycle and is captured when its CQ grows by at most 10% over the
-settled CQ of the same cycle. A kept Q already holds the value that D
+one cycle and is captured when its CQ grows by at most 10% over a
+settled CQ. For hold the settled CQ comes from the same cycle. For setup
+it is judged against the settled CQ of history high, in which D moves
+while CLK is high, a cycle that no setup probe has. A kept Q already holds the value that D
 brings, and it must stay within 10% of its rail throughout. The cycle
 before the measured edge differs by case, as the table below gives.
 
