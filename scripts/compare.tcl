@@ -28,14 +28,31 @@ namespace eval compare {
     variable limits      {-0.5 1.5}
 
     # Liberty's first grid point: 18.6 ps from 20% to 80%, 1 fF, with the
-    # characteriser's histories and their timing before the edge at 5
-    # (bench::constraint_timing). A kept Q starts from the operating point
-    # of its stored state (.ic) with CLK low until that edge.
+    # characteriser's histories and their timing before the measured
+    # edge (bench::constraint_timing). A kept Q starts from the operating
+    # point of its stored state (.ic) with CLK low until that edge.
     variable lib_slew    0.0186
-    variable lib_ramp    [expr {0.0186 / 0.6}]
     variable lib_load    1e-15
 
-    # Every run of the lib mode ends 15 ns after the measured edge. At
+    # Grid points of the lib mode: slews (ns) of the measured data edge,
+    # the clock and the earlier data edge (move), the edges searched and
+    # the suffix of their figures. slowest is the last
+    # constrained_pin_transition of the constraint tables, where the
+    # earlier data edge is as slow as the measured one.
+    variable points {
+        first   {data 0.0186 clock 0.0186 move 0.0186 suffix ""
+                 edges {{setup 1} {setup 0} {hold 1} {hold 0}}}
+        slowest {data 2.5074 clock 0.0186 move 2.5074 suffix _slowest
+                 edges {{hold 0}}}
+    }
+
+    # The Liberty must re-simulate within 5% of its value or 2 ps,
+    # whichever is larger, both ways.
+    variable allowance_floor 0.002
+    variable allowance_share 0.05
+
+    # Every run of the lib mode ends 15 ns after the measured edge,
+    # which begins at edge for the first grid point. At
     # 0.3 pF and slow_1p08V_125C, CQ is near 1.5 ns and the slew over
     # 2 ns. When D leaves just before the hold boundary, SB and RB of
     # mav_cbff_1 can stay undecided for 4.5 ns after the edge before Q
@@ -171,73 +188,116 @@ proc compare::write_deck {path header netlist cell_name cell slots lib {stored {
 # ------------------------------------------------------------------
 # The sources are inverted twice on the way to the cell, so they carry
 # the levels that the cell must see.
-# When the clock first rises and falls and when a changing D settles
-# (ns), in the lib mode (history low, or high for any other) or in the
-# paper's environment
-proc compare::phases {lib {history high}} {
+# Times and ramps of one probe's waves: the clocked-in pulse (first,
+# fall, pulse_ramp), the data's earlier edge to its captured value
+# (move, move_ramp) or that of a setup's settled run (reference,
+# reference_ramp), and the measured edge of CLK (edge, clock_ramp) and
+# of D (data_ramp). The lib mode takes them from bench::constraint_timing
+# at the grid point, history low or high (any other), moved so that
+# the measured edge begins at the point's edge.
+proc compare::phases {lib {history high} {point first}} {
     variable edge
-    if {$lib} {
-        variable lib_slew
-        set history [expr {$history eq "low" ? "low" : "high"}]
-        set timing [bench::constraint_timing $lib_slew $lib_slew $lib_slew $history]
-        set first [expr {$edge - [dict get $timing begin] + $bench::start}]
-        return [list $first [expr {$first + [dict get $timing fall] - $bench::start}] \
-            [expr {$first + [dict get $timing move] - $bench::start}]]
+    if {!$lib} {
+        variable first_edge
+        variable clock_fall
+        variable settle
+        variable ramp
+        return [dict create first $first_edge fall $clock_fall move $settle reference $settle \
+            edge $edge pulse_ramp $ramp move_ramp $ramp reference_ramp $ramp \
+            clock_ramp $ramp data_ramp $ramp]
     }
-    variable first_edge
-    variable clock_fall
-    variable settle
-    return [list $first_edge $clock_fall $settle]
+    variable lib_slew
+    variable points
+    set slews [dict get $points $point]
+    set timing [bench::constraint_timing [dict get $slews data] [dict get $slews clock] \
+        $lib_slew [expr {$history eq "low" ? "low" : "high"}] [dict get $slews move]]
+    set at [point_edge $lib $point]
+    set shift [expr {$at - [dict get $timing begin]}]
+    set phases [dict create first [expr {$bench::start + $shift}] edge $at]
+    foreach name {fall move reference} {
+        dict set phases $name [expr {[dict get $timing $name] + $shift}]
+    }
+    foreach {name slew} [list pulse_ramp $lib_slew move_ramp [dict get $timing move_slew] \
+            reference_ramp [dict get $timing reference_slew] clock_ramp [dict get $slews clock] \
+            data_ramp [dict get $slews data]] {
+        dict set phases $name [bench::ramp $slew]
+    }
+    return $phases
 }
 
-# Search bounds (ns) of the lib mode, those of the characteriser at its
-# first grid point, or of the paper's environment
-proc compare::bounds {lib kind} {
-    variable limits
+# Where the measured edge of a grid point begins (ns): at edge, or at
+# the next whole ns where a clocked-in cycle of the point needs longer
+proc compare::point_edge {lib point} {
+    variable edge
+    if {!$lib} {
+        return $edge
+    }
     variable lib_slew
+    variable points
+    set slews [dict get $points $point]
+    set begins [lmap history {high low} {
+        dict get [bench::constraint_timing [dict get $slews data] [dict get $slews clock] \
+            $lib_slew $history [dict get $slews move]] begin
+    }]
+    return [expr {max($edge, ceil([tcl::mathfunc::max {*}$begins]))}]
+}
+
+# Search bounds (ns) of the lib mode, those of the characteriser at the
+# grid point, or of the paper's environment
+proc compare::bounds {lib kind {point first}} {
+    variable limits
+    variable points
     if {$lib} {
-        return [bench::constraint_bounds $kind $lib_slew $lib_slew]
+        set slews [dict get $points $point]
+        return [bench::constraint_bounds $kind [dict get $slews data] [dict get $slews clock]]
     }
     return $limits
 }
 
 # A kept probe sees the measured edge alone.
-proc compare::clock_points {ramp {history change} {lib 0}} {
-    variable edge
-    lassign [phases $lib $history] first_edge clock_fall
-    if {$history eq "keep"} {
-        return [list 0 0 $edge 0 [expr {$edge + $ramp}] 1]
+proc compare::clock_points {{history change} {lib 0} {point first}} {
+    set phases [phases $lib $history $point]
+    dict with phases {
+        set measured [list $edge 0 [expr {$edge + $clock_ramp}] 1]
+        if {$history eq "keep"} {
+            return [list 0 0 {*}$measured]
+        }
+        return [list 0 0 $first 0 [expr {$first + $pulse_ramp}] 1 \
+            $fall 1 [expr {$fall + $pulse_ramp}] 0 {*}$measured]
     }
-    return [list 0 0 $first_edge 0 [expr {$first_edge + $ramp}] 1 \
-        $clock_fall 1 [expr {$clock_fall + $ramp}] 0 \
-        $edge 0 [expr {$edge + $ramp}] 1]
 }
 
-# D of one probe. kind setup: the other value until edge - parameter,
-# then the value. hold: the value from settle to edge + parameter,
-# then the other value. settled: the value from settle on. A kept probe
-# starts from the operating point of its value with CLK low and D at
-# the other value, as the characteriser's does, and so takes the same
-# waves.
-proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
-    variable edge
+# D of one probe, the parameter taken between the 50% points of D and
+# CLK. kind setup: the other value until edge - parameter, then the
+# value. hold: the value from move to edge + parameter, then the other
+# value. settled: the value from move on, and reference: from
+# reference on (a setup's settled run). A kept probe starts from the
+# operating point of its value with CLK low and D at the other value,
+# as the characteriser's does, and so takes the same waves.
+proc compare::data_points {kind value parameter {history change} {lib 0} {point first}} {
     if {$history ni {change high low keep}} {
         fail "unknown probe history '$history'"
     }
-    lassign [phases $lib $history] - - settle
+    set phases [phases $lib $history $point]
     set other [expr {1 - $value}]
-    switch -- $kind {
-        setup {
-            set time [expr {$edge - $parameter}]
-            return [list 0 $other $time $other [expr {$time + $ramp}] $value]
-        }
-        hold {
-            set time [expr {$edge + $parameter}]
-            return [list 0 $other $settle $other [expr {$settle + $ramp}] $value \
-                $time $value [expr {$time + $ramp}] $other]
-        }
-        settled {
-            return [list 0 $other $settle $other [expr {$settle + $ramp}] $value]
+    dict with phases {
+        set middle [expr {$edge + ($clock_ramp - $data_ramp) / 2.0}]
+        switch -- $kind {
+            setup {
+                set time [expr {$middle - $parameter}]
+                return [list 0 $other $time $other [expr {$time + $data_ramp}] $value]
+            }
+            hold {
+                set time [expr {$middle + $parameter}]
+                return [list 0 $other $move $other [expr {$move + $move_ramp}] $value \
+                    $time $value [expr {$time + $data_ramp}] $other]
+            }
+            settled {
+                return [list 0 $other $move $other [expr {$move + $move_ramp}] $value]
+            }
+            reference {
+                return [list 0 $other $reference $other [expr {$reference + $reference_ramp}] $value]
+            }
         }
     }
     fail "unknown probe kind '$kind'"
@@ -247,8 +307,8 @@ proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
 # timing runs
 # ------------------------------------------------------------------
 # One transient with a probe in each slot, {kind value parameter
-# ?history?}, or "" for an idle slot, which holds D settled at 0.
-# Returns for each slot a dict of Q's final level (V) and the times
+# ?history? ?point?}, or "" for an idle slot, which holds D settled at
+# 0. Returns for each slot a dict of Q's final level (V) and the times
 # (ns) at which CLK, D and Q cross VDD/2 at the measured edge (Q "" where
 # it does not). A kept probe has no Q time and adds extreme, Q's lowest
 # level (stored 1) or highest level (stored 0) over the whole run. load
@@ -256,36 +316,35 @@ proc compare::data_points {kind value parameter ramp {history change} {lib 0}} {
 # the run.
 proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
     variable ng
-    variable ramp
     variable max_step
-    variable lib_ramp
-    variable edge
     variable stop
-    lassign [phases $lib] - - settle
     if {$until eq ""} {
         set until $stop
     }
-    set slope [expr {$lib ? $lib_ramp : $ramp}]
     set half [format %.6g [expr {$vdd / 2.0}]]
-    set after [seconds [expr {$settle + 0.1}]]
 
     set lines [list "destroy all"]
+    set windows {}
     set slot 0
     foreach probe $probes {
         if {$probe eq ""} {
             set probe [list settled 0 0]
         }
-        lassign $probe kind value parameter history
+        lassign $probe kind value parameter history point
         if {$history eq ""} {
             set history change
         }
+        if {$point eq ""} {
+            set point first
+        }
+        set data [data_points $kind $value $parameter $history $lib $point]
         lappend lines \
-            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $slope $history $lib] $vdd]" \
-            "alter @vsd$slot\[pwl\] = [pwl_vector [data_points $kind $value $parameter $slope \
-                $history $lib] $vdd]"
+            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $history $lib $point] $vdd]" \
+            "alter @vsd$slot\[pwl\] = [pwl_vector $data $vdd]"
         if {$load ne ""} {
             lappend lines "alter cl$slot = [format %g $load]"
         }
+        lappend windows [windows $kind $data $lib $history $point]
         incr slot
     }
     lappend lines "tran 2p [seconds $until] 0 [seconds $max_step]"
@@ -293,19 +352,19 @@ proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
     set names {}
     set may_fail {}
     set slot 0
-    foreach probe $probes {
+    foreach probe $probes window $windows {
         if {$probe ne ""} {
             lassign $probe kind value parameter history
+            lassign $window after from
+            set after [seconds $after]
             if {$kind eq "hold"} {
                 set data_edge [expr {$value ? "fall" : "rise"}]
-                set from [seconds [expr {$edge - 0.6}]]
             } else {
                 set data_edge [expr {$value ? "rise" : "fall"}]
-                set from [seconds [expr {$settle - 0.3}]]
             }
             lappend lines \
                 "meas tran tk$slot when v(ck$slot)=$half rise=1 from=$after" \
-                "meas tran td$slot when v(d$slot)=$half $data_edge=1 from=$from"
+                "meas tran td$slot when v(d$slot)=$half $data_edge=1 from=[seconds $from]"
             lappend names tk$slot td$slot
             if {$history eq "keep"} {
                 lappend lines "meas tran qx$slot [expr {$value ? "min" : "max"}] v(q$slot) from=0"
@@ -348,6 +407,21 @@ proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
         incr slot
     }
     return $results
+}
+
+# Times (ns) from which a slot's CLK and Q crossings, and its D
+# crossing, are looked for. The lib mode takes CLK and Q once the
+# clocked-in pulse has fallen and D from the start of D's last edge,
+# which at the slowest grid point may lie over 4 ns before CLK.
+proc compare::windows {kind data lib history point} {
+    set phases [phases $lib $history $point]
+    if {$lib} {
+        return [list [expr {[dict get $phases fall] + [dict get $phases pulse_ramp]}] \
+            [lindex $data end-3]]
+    }
+    set settle [dict get $phases move]
+    return [list [expr {$settle + 0.1}] \
+        [expr {$kind eq "hold" ? [dict get $phases edge] - 0.6 : $settle - 0.3}]]
 }
 
 # Whether a level (V) lies within keep_band of the rail of value
@@ -401,61 +475,88 @@ proc compare::keep_outcome {result value vdd} {
     return not_captured
 }
 
-# Load (F) and run length (ns) of a condition, "" for the paper's
-# environment
-proc compare::condition_run {condition} {
+# Load (F) and run length (ns) of a size of load at a grid point, ""
+# for the paper's environment
+proc compare::condition_run {size {point first}} {
     variable lib
     variable lib_load
     variable large_load
     variable long_stop
+    variable edge
     if {!$lib} {
         return {"" ""}
     }
-    lassign [split $condition _] history size
-    return [list [expr {$size eq "large" ? $large_load : $lib_load}] $long_stop]
+    return [list [expr {$size eq "large" ? $large_load : $lib_load}] \
+        [expr {$long_stop - $edge + [point_edge $lib $point]}]]
 }
 
-# Figure name of a search {kind value history size}, as setup_rise in
-# the paper's environment or setup_rise_keep_large in the lib mode
+# Figure name of an edge {kind value} at a grid point, as setup_rise or
+# hold_rise_slowest
+proc compare::edge_name {edge {point first}} {
+    variable edge_names
+    variable points
+    return [dict get $edge_names [join $edge ,]][dict get $points $point suffix]
+}
+
+# Names of the setup and hold figures of the lib mode, in print order
+proc compare::figure_names {} {
+    variable points
+    set names {}
+    dict for {point slews} $points {
+        foreach edge [dict get $slews edges] {
+            lappend names [edge_name $edge $point]
+        }
+    }
+    return $names
+}
+
+# Figure name of a search {kind value history size ?point?}, as
+# setup_rise in the paper's environment or setup_rise_keep_large in the
+# lib mode
 proc compare::search_name {search} {
     variable lib
-    variable edge_names
-    lassign $search kind value history size
-    set name [dict get $edge_names $kind,$value]
-    if {$lib} {
-        append name _${history}_$size
+    lassign $search kind value history size point
+    if {!$lib} {
+        return [edge_name [list $kind $value]]
     }
-    return $name
+    if {$point eq ""} {
+        set point first
+    }
+    return [edge_name [list $kind $value] $point]_${history}_$size
 }
 
-# One run for each condition of the probes' searches. Returns the
-# results in the order of the probes.
+# One run for each condition and grid point of the probes' searches,
+# each probe in the slot of its edge, whose stored value suits it.
+# Returns the results in the order of the probes.
 proc compare::run_conditions {probes searches} {
     variable vdd
     variable lib
+    variable edge_probes
     set results [lrepeat [llength $probes] ""]
-    set conditions [lsort -unique [lmap search $searches {
-        string cat [lindex $search 2]_[lindex $search 3]
+    set runs [lsort -unique [lmap search $searches {
+        lrange [concat $search first] 2 4
     }]]
-    foreach condition $conditions {
-        set indices {}
-        set group {}
+    foreach run $runs {
+        lassign $run history size point
+        set slots {}
+        set group [lrepeat [llength $edge_probes] ""]
         foreach probe $probes search $searches {
-            if {"[lindex $search 2]_[lindex $search 3]" eq $condition} {
-                lappend indices [llength $group]
-                lappend group $probe
+            if {[lrange [concat $search first] 2 4] eq $run} {
+                set slot [lsearch -exact $edge_probes [lrange $search 0 1]]
+                lappend slots $slot
+                lset group $slot $probe
             } else {
-                lappend indices ""
+                lappend slots ""
             }
         }
         if {[lsearch -not -exact $group ""] < 0} {
             continue
         }
-        set run [timing_run $group $vdd $lib {*}[condition_run $condition]]
+        set outcome [timing_run $group $vdd $lib {*}[condition_run $size $point]]
         set position 0
-        foreach index $indices {
-            if {$index ne ""} {
-                lset results $position [lindex $run $index]
+        foreach slot $slots {
+            if {$slot ne ""} {
+                lset results $position [lindex $outcome $slot]
             }
             incr position
         }
@@ -469,8 +570,8 @@ proc compare::probes {parameters} {
     variable settled
     variable vdd
     set probes [lmap search $searches parameter $parameters {
-        lassign $search kind value history
-        expr {$parameter eq "" ? "" : [list $kind $value $parameter $history]}
+        lassign $search kind value history size point
+        expr {$parameter eq "" ? "" : [list $kind $value $parameter $history $point]}
     }]
     set outcomes {}
     foreach probe $probes search $searches result [run_conditions $probes $searches] {
@@ -478,15 +579,14 @@ proc compare::probes {parameters} {
             lappend outcomes ""
             continue
         }
-        lassign $search kind value history size
+        lassign $search kind value history size point
         if {$history eq "keep"} {
             lappend outcomes [keep_outcome $result $value $vdd]
             continue
         }
-        if {[catch {outcome $result $value $vdd [dict get $settled $history $size $value] 0} \
+        if {[catch {outcome $result $value $vdd [dict get $settled $point $kind $history $size $value] 0} \
                 outcome]} {
-            fail "$kind probe of D = $value[expr {$size eq "large" ? " at the largest load" : ""}]\
-                at [format %.4f [lindex $probe 2]] ns: $outcome"
+            fail "probe of [search_name $search] at [format %.4f [lindex $probe 2]] ns: $outcome"
         }
         lappend outcomes $outcome
     }
@@ -496,14 +596,15 @@ proc compare::probes {parameters} {
 # ------------------------------------------------------------------
 # timing figures
 # ------------------------------------------------------------------
-# Setup and hold (ns) of the searches, each {kind value history size},
-# at 1 ps, from the pin-level times of their boundary probes, and the
-# parameters found at the sources
+# Setup and hold (ns) of the searches, each {kind value history size
+# point}, at 1 ps, from the pin-level times of their boundary probes,
+# and the parameters found at the sources
 proc compare::search_pass {searches} {
     variable lib
     set ::compare::searches $searches
     set specs [lmap search $searches {
-        lassign [bounds $lib [lindex $search 0]] lower upper
+        lassign $search kind - - - point
+        lassign [bounds $lib $kind $point] lower upper
         list 0.1 0.1 $lower $upper
     }]
     set saved $search::resolution
@@ -521,8 +622,8 @@ proc compare::search_pass {searches} {
 
     # a hold probe that captures 1 ends with D falling
     set probes [lmap search $searches parameter $found {
-        lassign $search kind value history
-        list $kind $value $parameter $history
+        lassign $search kind value history size point
+        list $kind $value $parameter $history $point
     }]
     set figures {}
     foreach search $searches result [run_conditions $probes $searches] {
@@ -536,52 +637,66 @@ proc compare::search_pass {searches} {
     }
     return [list $figures $found]
 }
+
 # Settled CQ, setup and hold at 10% CQ growth, and the least D to Q of
 # each data edge, in ns at the cell's pins. The lib mode adds the second
-# history, the kept probes and the runs at large (F), gives each setup
-# and hold the longest of its six conditions and leaves out the least D
-# to Q.
+# history, the kept probes, the runs at large (F) and the later grid
+# points, gives each setup and hold the longest of its six conditions
+# and leaves out the least D to Q.
 proc compare::timing {supply with_lib {large ""}} {
     variable sweep_points
     variable sweeps
     variable settled
     variable conditions
-    variable edge_probes
     variable vdd $supply
     variable lib $with_lib
     variable large_load $large
 
+    # settled CQ of each grid point, history and load, for setup and
+    # for hold apart
     set figures {}
     set settled {}
-    foreach condition [expr {$lib ? {high_small low_small high_large low_large} : "change_small"}] {
-        lassign [split $condition _] history size
-        set results [timing_run [list [list settled 1 0 $history] [list settled 0 0 $history]] \
-            $vdd $lib {*}[condition_run $condition]]
-        foreach result $results value {1 0} {
-            set cq [cq $result]
-            if {$cq eq "" || [outcome $result $value $vdd $cq 0] ne "captured"} {
-                fail "the settled probe[expr {$lib ? " of history $history" : ""}][expr {
-                    $size eq "large" ? " at the largest load" : ""}] did not capture $value"
+    foreach point [grid_points] {
+        foreach condition [expr {$lib ? {high_small low_small high_large low_large} : "change_small"}] {
+            lassign [split $condition _] history size
+            set probes [settled_probes $point $history]
+            set results [timing_run $probes $vdd $lib {*}[condition_run $size $point]]
+            foreach probe $probes result $results {
+                if {$probe eq ""} {
+                    continue
+                }
+                lassign $probe kind value
+                set judged [expr {!$lib ? {setup hold} : $kind eq "reference" ? "setup" : "hold"}]
+                set cq [cq $result]
+                if {$cq eq "" || [outcome $result $value $vdd $cq 0] ne "captured"} {
+                    fail "the settled probe[expr {$lib ? " of [edge_name [list $judged $value] $point]\
+                        in history $history" : ""}][expr {$size eq "large" ? " at the largest load" : ""}]\
+                        did not capture $value"
+                }
+                foreach kind $judged {
+                    dict set settled $point $kind $history $size $value $cq
+                }
             }
-            dict set settled $history $size $value $cq
         }
     }
 
     # CQ from the history whose D settles longest before the edge
     set history [expr {$lib ? "low" : "change"}]
-    dict set figures cq_rise [dict get $settled $history small 1]
-    dict set figures cq_fall [dict get $settled $history small 0]
+    dict set figures cq_rise [dict get $settled first hold $history small 1]
+    dict set figures cq_fall [dict get $settled first hold $history small 0]
 
     # setup and hold at 10% CQ growth, or with Q kept. The kept probes
     # of the lib mode run last, on a deck that holds each slot's value
     # by .ic.
     foreach pass [expr {$lib ? {change keep} : {change}}] {
         set searches {}
-        foreach condition [expr {$lib ? $conditions : "change_small"}] {
-            lassign [split $condition _] history size
-            if {($history eq "keep") == ($pass eq "keep")} {
-                foreach probe $edge_probes {
-                    lappend searches [list {*}$probe $history $size]
+        foreach point [grid_points] {
+            foreach condition [expr {$lib ? $conditions : "change_small"}] {
+                lassign [split $condition _] history size
+                if {($history eq "keep") == ($pass eq "keep")} {
+                    foreach edge [point_edges $point] {
+                        lappend searches [list {*}$edge $history $size $point]
+                    }
                 }
             }
         }
@@ -652,11 +767,41 @@ proc compare::timing {supply with_lib {large ""}} {
     return $figures
 }
 
+# Grid points of the mode
+proc compare::grid_points {} {
+    variable lib
+    variable points
+    return [expr {$lib ? [dict keys $points] : "first"}]
+}
+
+proc compare::point_edges {point} {
+    variable points
+    return [dict get $points $point edges]
+}
+
+# Probes of the settled runs of a grid point and history. The lib mode
+# has one in the slot of each edge that the point searches: a hold's
+# with D moved to its value at move, a setup's at reference. In
+# history high these differ, because a setup probe keeps D at the other
+# value through the clocked-in pulse.
+proc compare::settled_probes {point history} {
+    variable lib
+    variable edge_probes
+    if {!$lib} {
+        return [list [list settled 1 0 $history] [list settled 0 0 $history]]
+    }
+    return [lmap edge $edge_probes {
+        lassign $edge kind value
+        expr {$edge in [point_edges $point]
+            ? [list [expr {$kind eq "setup" ? "reference" : "settled"}] $value 0 $history $point]
+            : ""}
+    }]
+}
+
 # Each setup and hold of the lib mode as the longest of its conditions
 proc compare::longest {figures} {
     variable conditions
-    variable edge_names
-    dict for {- name} $edge_names {
+    foreach name [figure_names] {
         set values [lmap condition $conditions {dict get $figures ${name}_$condition}]
         dict set figures $name [tcl::mathfunc::max {*}$values]
     }
@@ -793,8 +938,10 @@ proc compare::power {vdd} {
 # Liberty
 # ------------------------------------------------------------------
 # First grid point of a cell's Liberty: CQ, setup and hold (ns) and the
-# max_capacitance of Q (F). Anything missing stops the command.
+# max_capacitance of Q (F), with the setup and hold of the later grid
+# points (hold_rise_slowest). Anything missing stops the command.
 proc compare::liberty_first {path cell_name} {
+    variable points
     if {![file isfile $path]} {
         fail "no Liberty at $path"
     }
@@ -821,6 +968,15 @@ proc compare::liberty_first {path cell_name} {
             }
             first_point $table $library "$what, $kind" $time_scale $load_scale
             dict set figures $name [expr {$time_scale * [lindex [dict get $table values] 0 0]}]
+            # the same table at the later grid points
+            foreach point [lrange [dict keys $points] 1 end] {
+                foreach edge [point_edges $point] {
+                    if {[edge_name $edge] eq $name} {
+                        dict set figures [edge_name $edge $point] [expr {$time_scale
+                            * [table_value $table $library "$what, $kind" $time_scale $point]}]
+                    }
+                }
+            }
         }
     }
 
@@ -876,7 +1032,7 @@ proc compare::liberty_units {library path} {
 # A table's first grid point must be the bench's: 18.6 ps on every
 # transition index and 1 fF on a load index.
 proc compare::first_point {table library what time_scale load_scale} {
-    variable lib_ramp
+    variable lib_slew
     variable lib_load
     set template [liberty_group $library lu_table_template [dict get $table template] \
         "$what: the library"]
@@ -889,7 +1045,7 @@ proc compare::first_point {table library what time_scale load_scale} {
         switch -glob -- $kind {
             *transition {
                 set have [expr {$first * $time_scale}]
-                set want [expr {0.6 * $lib_ramp}]
+                set want $lib_slew
             }
             *capacitance {
                 set have [expr {$first * $load_scale}]
@@ -905,17 +1061,52 @@ proc compare::first_point {table library what time_scale load_scale} {
     }
 }
 
+# Value of a constraint table at the slews of a grid point, found by
+# the positions of its data slew on the constrained_pin_transition
+# index and its clock slew on the related_pin_transition index
+proc compare::table_value {table library what time_scale point} {
+    variable points
+    set slews [dict get $points $point]
+    set wanted [dict create constrained_pin_transition [dict get $slews data] \
+        related_pin_transition [dict get $slews clock]]
+    set template [liberty_group $library lu_table_template [dict get $table template] \
+        "$what: the library"]
+    set positions {}
+    foreach index {index_1 index_2} variable {variable_1 variable_2} {
+        set kind [liberty::attribute $template $variable ""]
+        if {![dict exists $wanted $kind]} {
+            fail "$what: template [dict get $table template] has $variable '$kind', not a pin transition"
+        }
+        set want [dict get $wanted $kind]
+        set found [lsearch -exact [lmap value [dict get $table $index] {
+            expr {abs($value * $time_scale - $want) <= 1e-3 * $want}
+        }] 1]
+        if {$found < 0} {
+            fail "$what has no $kind of $want ns on $index"
+        }
+        lappend positions $found
+    }
+    return [lindex [dict get $table values] {*}$positions]
+}
+
+# Margin (ns) that the Liberty may keep over the bench's longest
+proc compare::allowance {theirs} {
+    variable allowance_floor
+    variable allowance_share
+    return [expr {max($allowance_floor, $allowance_share * abs($theirs))}]
+}
+
 # Lib-mode figures in print order, each setup and hold with its six
-# conditions, its longest, the Liberty's value and the Liberty's
-# shortfall against the longest
+# conditions, its longest, the Liberty's value, the Liberty's shortfall
+# against the longest and its excess over the longest beyond the
+# allowance
 proc compare::against_liberty {figures reference} {
     variable conditions
-    variable edge_names
     set ordered {}
     foreach name {cq_rise cq_fall} {
         dict set ordered $name [dict get $figures $name]
     }
-    dict for {- name} $edge_names {
+    foreach name [figure_names] {
         foreach condition $conditions {
             dict set ordered ${name}_$condition [dict get $figures ${name}_$condition]
         }
@@ -924,6 +1115,7 @@ proc compare::against_liberty {figures reference} {
         dict set ordered $name $longest
         dict set ordered lib_$name $theirs
         dict set ordered ${name}_short [expr {$longest - $theirs}]
+        dict set ordered ${name}_over [expr {$theirs - $longest - [allowance $theirs]}]
     }
     return $ordered
 }

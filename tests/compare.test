@@ -111,6 +111,42 @@ proc conditions {name values} {
     return $figures
 }
 
+# Shortfall and excess (ps) of a Liberty setup_rise of theirs against
+# a longest of the bench, both given in ps
+proc judged {longest theirs} {
+    set figures {cq_rise 0.09 cq_fall 0.22}
+    set reference {}
+    foreach name [compare::figure_names] {
+        set figures [dict merge $figures [conditions $name {0 0 0 0 0 0}]]
+        dict set figures $name [expr {$longest / 1000.0}]
+        dict set reference $name [expr {$theirs / 1000.0}]
+    }
+    set result [compare::against_liberty $figures $reference]
+    lmap suffix {short over} {
+        format %.1f [expr {1000.0 * [dict get $result setup_rise_$suffix]}]
+    }
+}
+
+# Source times (ns) of the edges of a PWL, each {start end}
+proc edges {points} {
+    set found {}
+    lassign $points previous last
+    foreach {time level} [lrange $points 2 end] {
+        if {$level != $last} {
+            lappend found [list $previous $time]
+        }
+        set previous $time
+        set last $level
+    }
+    return $found
+}
+
+# 20-80% time (ps) of a ramp {start end}
+proc slew {ramp} {
+    lassign $ramp start end
+    format %.1f [expr {600.0 * ($end - $start)}]
+}
+
 # ------------------------------------------------------------------
 # outcomes and least latency
 # ------------------------------------------------------------------
@@ -198,40 +234,77 @@ test compare-keep-toy-never {a kept Q left at VDD/2 is not captured} -body {
 
 test compare-longest-first {the longest of six conditions, first} -body {
     set figures {}
-    foreach name {setup_rise setup_fall hold_fall hold_rise} {
+    foreach name [compare::figure_names] {
         set figures [dict merge $figures [conditions $name {0.09 0.01 0.02 0.03 0.04 0.05}]]
     }
     set longest [compare::longest $figures]
-    lmap name {setup_rise setup_fall hold_fall hold_rise} {dict get $longest $name}
-} -result {0.09 0.09 0.09 0.09}
+    lmap name [compare::figure_names] {dict get $longest $name}
+} -result {0.09 0.09 0.09 0.09 0.09}
 
 test compare-longest-last {the longest of six conditions, last} -body {
     set figures {}
-    foreach name {setup_rise setup_fall hold_fall hold_rise} values {
+    foreach name [compare::figure_names] values {
         {0.01 0.02 0.03 0.04 0.05 0.09} {-0.05 -0.04 -0.03 -0.06 -0.07 -0.01}
         {0.0744 0.0751 0.0906 0.0789 0.0790 0.0907} {0.125 0.118 0.041 0.101 0.110 0.126}
+        {0.1432 0.1471 0.0710 0.1390 0.1460 0.1473}
     } {
         set figures [dict merge $figures [conditions $name $values]]
     }
     set longest [compare::longest $figures]
-    lmap name {setup_rise setup_fall hold_fall hold_rise} {dict get $longest $name}
-} -result {0.09 -0.01 0.0907 0.126}
+    lmap name [compare::figure_names] {dict get $longest $name}
+} -result {0.09 -0.01 0.0907 0.126 0.1473}
+
+test compare-longest-slowest {the slowest point's longest, in either order} -body {
+    set figures {}
+    foreach name [compare::figure_names] {
+        set figures [dict merge $figures [conditions $name {0 0 0 0 0 0}]]
+    }
+    lmap values {{0.1473 0.1471 0.0710 0.1390 0.1460 0.0650} {0.1471 0.1473 0.0710 0.1390 0.1460 0.0650}} {
+        dict get [compare::longest [dict merge $figures [conditions hold_rise_slowest $values]]] \
+            hold_rise_slowest
+    }
+} -result {0.1473 0.1473}
+
+test compare-figure-names {the lib mode's setup and hold figures, in print order} -body {
+    compare::figure_names
+} -result {setup_rise setup_fall hold_fall hold_rise hold_rise_slowest}
 
 test compare-against-liberty {the Liberty's shortfall is the bench's longest minus the Liberty} -body {
     set figures {cq_rise 0.09 cq_fall 0.22}
     set reference {}
-    foreach name {setup_rise setup_fall hold_fall hold_rise} longest {0.010 0.050 0.0906 0.120} \
-            theirs {0.012 0.050 0.0719 0.125} {
+    foreach name [compare::figure_names] longest {0.010 0.050 0.0906 0.120 0.1473} \
+            theirs {0.012 0.050 0.0719 0.124 0.131667} {
         set figures [dict merge $figures [conditions $name [list $longest 0 0 0 0 0]]]
         dict set figures $name $longest
         dict set reference $name $theirs
     }
     set result [compare::against_liberty $figures $reference]
-    list [lrange [dict keys $result] 2 10] \
-        [lmap name {setup_rise setup_fall hold_fall hold_rise} {
+    list [lrange [dict keys $result] 2 11] [lrange [dict keys $result] end-9 end] \
+        [lmap name [compare::figure_names] {
             format %.1f [expr {1000.0 * [dict get $result ${name}_short]}]
+        }] \
+        [lmap name [compare::figure_names] {
+            format %.1f [expr {1000.0 * [dict get $result ${name}_over]}]
         }]
-} -result {{setup_rise_high_small setup_rise_low_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short} {-2.0 0.0 18.7 -5.0}}
+} -result {{setup_rise_high_small setup_rise_low_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short setup_rise_over} {hold_rise_slowest_high_small hold_rise_slowest_low_small hold_rise_slowest_keep_small hold_rise_slowest_high_large hold_rise_slowest_low_large hold_rise_slowest_keep_large hold_rise_slowest lib_hold_rise_slowest hold_rise_slowest_short hold_rise_slowest_over} {-2.0 0.0 18.7 -4.0 15.6} {0.0 -2.5 -22.3 -2.2 -22.2}}
+
+# The allowance is 2 ps below a Liberty value of 40 ps and 5% of it
+# above, so 30 ps and 131.7 ps test each side of each limit.
+test compare-over-floor {2 ps allowance, just inside and just past} -body {
+    list [judged 28.1 30.0] [judged 27.9 30.0]
+} -result {{-1.9 -0.1} {-2.1 0.1}}
+
+test compare-over-share {5% allowance, just inside and just past} -body {
+    list [judged 125.215 131.7] [judged 125.015 131.7]
+} -result {{-6.5 -0.1} {-6.7 0.1}}
+
+test compare-over-negative {a negative Liberty value has 5% of its size} -body {
+    list [judged -62.9 -60.0] [judged -63.1 -60.0]
+} -result {{-2.9 -0.1} {-3.1 0.1}}
+
+test compare-short-limit {a longest just inside and just past 2 ps over the Liberty} -body {
+    list [judged 101.9 100.0] [judged 102.1 100.0]
+} -result {{1.9 -6.9} {2.1 -7.1}}
 
 test compare-run-conditions-paper {the paper's environment runs its one condition} -setup {
     rename compare::timing_run saved_timing_run
@@ -267,6 +340,28 @@ test compare-run-conditions {each condition runs apart and its results return in
 } -result [list [list {hold 1 0.1 keep} 3e-13 20.0] [list {setup 0 0.2 high} 1e-15 20.0] \
     "" [list {hold 0 0.3 low} 3e-13 20.0]]
 
+# The deck stores in each slot the value that suits its edge, so the
+# slowest point's hold of rising D takes the slot of hold_rise and a
+# run of its own, 5 ns longer.
+test compare-run-conditions-slowest {a probe of the slowest point runs in its edge's slot} -setup {
+    rename compare::timing_run saved_timing_run
+    proc compare::timing_run {probes vdd lib load until} {
+        lappend ::groups $probes
+        lmap probe $probes {expr {$probe eq "" ? "" : [list $probe $load $until]}}
+    }
+    set compare::lib 1
+    set compare::vdd 1.2
+    set compare::large_load 3e-13
+    set groups {}
+} -body {
+    list [compare::run_conditions {{hold 0 0.13 high slowest} {hold 0 0.12 high first}} \
+        {{hold 0 high small slowest} {hold 0 high small first}}] $groups
+} -cleanup {
+    rename compare::timing_run ""
+    rename saved_timing_run compare::timing_run
+} -result [list [list [list {hold 0 0.13 high slowest} 1e-15 25.0] [list {hold 0 0.12 high first} 1e-15 20.0]] \
+    {{{} {} {} {hold 0 0.12 high first}} {{} {} {} {hold 0 0.13 high slowest}}}]
+
 # ------------------------------------------------------------------
 # waveforms, ports and inputs
 # ------------------------------------------------------------------
@@ -283,62 +378,159 @@ test compare-pattern-zero {all-zero data never changes} -body {
 } -result {0 0}
 
 test compare-data-hold {a hold probe holds the value until the edge plus the parameter} -body {
-    lmap item [compare::data_points hold 1 0.05 0.02] {format %.4g $item}
+    lmap item [compare::data_points hold 1 0.05] {format %.4g $item}
 } -result {0 0 3.5 0 3.52 1 5.05 1 5.07 0}
 
 test compare-data-keep-hold {a kept hold probe starts at the other value, as a changing one} -body {
-    list [lmap item [compare::data_points hold 1 0.05 0.02 keep 1] {format %.4g $item}] \
-        [expr {[compare::data_points hold 1 0.05 0.02 keep 1]
-            eq [compare::data_points hold 1 0.05 0.02 high 1]}]
-} -result [list [lmap item [compare::data_points hold 1 0.05 0.02 high 1] {format %.4g $item}] 1]
+    list [lmap item [compare::data_points hold 1 0.05 keep 1] {format %.4g $item}] \
+        [expr {[compare::data_points hold 1 0.05 keep 1] eq [compare::data_points hold 1 0.05 high 1]}]
+} -result [list [lmap item [compare::data_points hold 1 0.05 high 1] {format %.4g $item}] 1]
 
 test compare-data-keep-setup {a kept setup probe starts at the other value and returns} -body {
-    lmap item [compare::data_points setup 0 0.05 0.02 keep] {format %.4g $item}
+    lmap item [compare::data_points setup 0 0.05 keep] {format %.4g $item}
 } -result {0 1 4.95 1 4.97 0}
 
 test compare-clock-keep {a kept probe's clock rises at the measured edge alone} -body {
-    compare::clock_points 0.02 keep
+    compare::clock_points keep
 } -result {0 0 5.0 0 5.02 1}
 
 test compare-lib-high {history high moves D while CLK is high and leaves a 0.5 ns low phase} -body {
-    set clock [compare::clock_points $compare::lib_ramp high 1]
-    set data [compare::data_points hold 1 0.05 $compare::lib_ramp high 1]
+    set clock [compare::clock_points high 1]
+    set data [compare::data_points hold 1 0.05 high 1]
     list [format %.3f [expr {[lindex $clock 10] - [lindex $clock 8]}]] \
         [expr {[lindex $data 2] > [lindex $clock 4] && [lindex $data 4] < [lindex $clock 6]}]
 } -result {0.500 1}
 
 test compare-lib-low {history low moves D after CLK has fallen, as long before the edge as the characteriser} -body {
-    set clock [compare::clock_points $compare::lib_ramp low 1]
-    set data [compare::data_points hold 1 0.05 $compare::lib_ramp low 1]
+    set clock [compare::clock_points low 1]
+    set data [compare::data_points hold 1 0.05 low 1]
     list [format %.3f [expr {[lindex $clock 10] - [lindex $data 4]}]] \
         [expr {[lindex $data 2] > [lindex $clock 8]}]
 } -result [list [format %.3f [expr {[dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] begin]
     - [dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] move] - 0.0186 / 0.6}]] 1]
 
 test compare-history-unknown {an unknown history fails} -body {
-    compare::data_points hold 1 0.05 0.02 middle
+    compare::data_points hold 1 0.05 middle
 } -returnCodes error -result {unknown probe history 'middle'}
+
+# A setup probe of history high keeps D at the other value through the
+# clocked-in pulse, so its settled run moves D 50 ps after CLK has
+# fallen. A hold's moves D while CLK is high, at move.
+test compare-settled-high {history high settles D for setup after CLK has fallen, for hold while CLK is high} -setup {
+    set compare::lib 1
+} -body {
+    set probes [compare::settled_probes first high]
+    lassign [edges [compare::clock_points high 1]] pulse_rise pulse_fall
+    set setup [lindex [edges [compare::data_points {*}[lrange [lindex $probes 0] 0 2] high 1]] 0]
+    set hold [lindex [edges [compare::data_points {*}[lrange [lindex $probes 2] 0 2] high 1]] 0]
+    set timing [bench::constraint_timing 0.0186 0.0186 0.0186 high]
+    set shift [expr {$compare::edge - [dict get $timing begin]}]
+    list [lmap probe $probes {lrange $probe 0 1}] \
+        [format %.3f [expr {[lindex $setup 0] - [lindex $pulse_fall 1]}]] \
+        [expr {abs([lindex $setup 0] - [dict get $timing reference] - $shift) < 1e-9}] \
+        [expr {abs([lindex $hold 0] - [dict get $timing move] - $shift) < 1e-9}] \
+        [expr {[lindex $hold 0] > [lindex $pulse_rise 1] && [lindex $hold 1] < [lindex $pulse_fall 0]}] \
+        [slew $setup] [slew $hold]
+} -result {{{reference 1} {reference 0} {settled 1} {settled 0}} 0.050 1 1 1 18.6 18.6}
+
+test compare-settled-low {history low settles D at move for setup and hold alike} -setup {
+    set compare::lib 1
+} -body {
+    set probes [compare::settled_probes first low]
+    lmap value {1 0} {
+        expr {[compare::data_points reference $value 0 low 1]
+            eq [compare::data_points settled $value 0 low 1]}
+    }
+} -result {1 1}
+
+# At the slowest point D falls to the captured 0 (move) and rises after
+# CLK (the measured edge) both at 2.5074 ns, and CLK rises at 18.6 ps.
+test compare-slowest-waves {the slowest point's data edges take 2.5074 ns, its clock 18.6 ps} -body {
+    lmap history {high low keep} {
+        set clock [lindex [edges [compare::clock_points $history 1 slowest]] end]
+        lassign [edges [compare::data_points hold 0 0.13 $history 1 slowest]] move measured
+        list [slew $move] [slew $measured] [slew $clock] [format %.3f [expr {
+            ([lindex $measured 0] + [lindex $measured 1]) / 2.0
+            - ([lindex $clock 0] + [lindex $clock 1]) / 2.0}]]
+    }
+} -result {{2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130}}
+
+test compare-slowest-settled {the slowest point's settled run moves D to 0 at 2.5074 ns, in hold's slot} -setup {
+    set compare::lib 1
+} -body {
+    lmap history {high low} {
+        set probes [compare::settled_probes slowest $history]
+        list $probes [slew [lindex [edges [compare::data_points {*}[lrange [lindex $probes 3] 0 2] \
+            $history 1 slowest]] 0]]
+    }
+} -result {{{{} {} {} {settled 0 0 high slowest}} 2507.4} {{{} {} {} {settled 0 0 low slowest}} 2507.4}}
+
+# The measured edge follows the later begin of the two histories,
+# whichever it is, and never comes before 5 ns.
+test compare-point-edge {a grid point's edge after the later of its histories' begins} -setup {
+    rename bench::constraint_timing saved_constraint_timing
+    proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew ""}} {
+        dict create begin [dict get $::begins $history]
+    }
+} -body {
+    lmap begins {{high 10.2 low 9.6} {high 9.6 low 10.2} {high 1.3 low 1.5} {high 1.5 low 1.3}} {
+        compare::point_edge 1 slowest
+    }
+} -cleanup {
+    rename bench::constraint_timing ""
+    rename saved_constraint_timing bench::constraint_timing
+} -result {11.0 11.0 5.0 5.0}
+
+# The earliest hold of the slowest point's search range begins D's
+# rise after its fall has ended, so the measured edge moves to 10 ns
+# and the runs to 25 ns.
+test compare-slowest-range {the slowest point's bounds, edge and run} -setup {
+    set compare::lib 1
+    set compare::large_load 3e-13
+} -body {
+    lassign [compare::bounds 1 hold slowest] lower upper
+    set gaps [lmap history {high low keep} {
+        lassign [edges [compare::data_points hold 0 $lower $history 1 slowest]] move measured
+        format %.3f [expr {[lindex $measured 0] - [lindex $move 1]}]
+    }]
+    list [format %.4f $lower] [format %.4f $upper] $gaps [compare::point_edge 1 slowest] \
+        [compare::condition_run large slowest] [compare::condition_run small first]
+} -result [list -2.6050 5.2100 {0.200 0.200 0.200} 10.0 {3e-13 25.0} {1e-15 20.0}]
 
 # ------------------------------------------------------------------
 # Liberty reader
 # ------------------------------------------------------------------
-test compare-liberty-read {the first grid point and max_capacitance of the Liberty case} -body {
+# The case's constraint template has the related pin first, so the
+# slowest point's value lies in the first row and the last column.
+test compare-liberty-read {the first grid point, the slowest point and max_capacitance of the Liberty case} -body {
     set figures [compare::liberty_first $liberty mav_cbff_1]
-    list [lmap name {cq_rise cq_fall setup_rise setup_fall hold_rise hold_fall} {
+    list [lmap name {cq_rise cq_fall setup_rise setup_fall hold_rise hold_fall hold_rise_slowest} {
         format %.1f [expr {1000.0 * [dict get $figures $name]}]
     }] [dict get $figures max_capacitance]
-} -result {{92.4 219.8 -6.2 53.1 125.0 71.9} 3e-13}
+} -result {{92.4 219.8 -6.2 53.1 125.0 71.9 131.7} 3e-13}
+
+# The committed Liberty has the constrained pin first, so the slowest
+# point's value lies in the last row and the first column.
+test compare-liberty-slowest-committed {the slowest point of the committed Liberty at both corners} -body {
+    lmap corner {typ_1p20V_25C slow_1p08V_125C} {
+        format %.1f [expr {1000.0 * [dict get [compare::liberty_first \
+            [file join $root lib $corner mav_cbff_1.lib] mav_cbff_1] hold_rise_slowest]}]
+    }
+} -result {131.7 104.4}
 
 test compare-liberty-picoseconds {a time unit of 1ps scales every time} -body {
     set text [string map {
         {time_unit : "1ns"} {time_unit : "1ps"}
+        {"0.0186, 0.5, 2.5074"} {"18.6, 500, 2507.4"}
         {"0.0186, 0.5"} {"18.6, 500"}
-        {"0.071875, 0.181875"} {"71.875, 181.875"}
+        {"0.071875, 0.181875,} {"71.875, 181.875,}
+        {"0.125, 0.245, 0.131667"} {"125, 245, 131.667"}
     } [netlist::read_text $liberty]]
     set path [file join $work picoseconds.lib]
     netlist::write_text $path $text
-    format %.1f [expr {1000.0 * [dict get [compare::liberty_first $path mav_cbff_1] hold_fall]}]
-} -result 71.9
+    set figures [compare::liberty_first $path mav_cbff_1]
+    lmap name {hold_fall hold_rise_slowest} {format %.1f [expr {1000.0 * [dict get $figures $name]}]}
+} -result {71.9 131.7}
 
 test compare-liberty-missing {a missing Liberty fails} -body {
     compare::liberty_first [file join $work none.lib] mav_cbff_1
@@ -377,10 +569,31 @@ test compare-liberty-no-unit {a Liberty without a time unit fails} -body {
 } -returnCodes error -errorCode COMPARE -match glob -result {*no_unit.lib has no time_unit}
 
 test compare-liberty-grid {a first grid point other than the bench's fails} -body {
-    compare::liberty_first [edited_liberty grid {index_1 \("0.0186, 0.5"\)} {index_1 ("0.02, 0.5")}] \
-        mav_cbff_1
+    compare::liberty_first [edited_liberty grid {index_1 \("0.0186, 0.5, 2.5074"\)} \
+        {index_1 ("0.02, 0.5, 2.5074")}] mav_cbff_1
 } -returnCodes error -errorCode COMPARE -match glob \
     -result {*: setup_rising timing of pin D of mav_cbff_1, rise_constraint: the first index_1 value 0.02 is not the bench's grid point}
+
+test compare-liberty-no-slowest {a Liberty without the slowest data slew fails} -body {
+    compare::liberty_first [edited_liberty no_slowest {index_2 \("0.0186, 0.5, 2.5074"\)} \
+        {index_2 ("0.0186, 0.5, 2.4")}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: hold_rising timing of pin D of mav_cbff_1, rise_constraint has no constrained_pin_transition of 2.5074 ns on index_2}
+
+test compare-liberty-orientation {the slowest point follows the template's variables} -body {
+    set text [string map {
+        {variable_1 : related_pin_transition;} {variable_1 : constrained_pin_transition;}
+        {variable_2 : constrained_pin_transition;} {variable_2 : related_pin_transition;}
+    } [netlist::read_text $liberty]]
+    set path [file join $work swapped.lib]
+    netlist::write_text $path $text
+    format %.1f [expr {1000.0 * [dict get [compare::liberty_first $path mav_cbff_1] hold_rise_slowest]}]
+} -result 85.0
+
+test compare-liberty-no-slowest-table {a Liberty without the hold table of rising D fails} -body {
+    compare::liberty_first [edited_liberty no_rise_table {rise_constraint} {rise_transition}] mav_cbff_1
+} -returnCodes error -errorCode COMPARE -match glob \
+    -result {*: hold_rising timing of pin D of mav_cbff_1 has no rise_constraint}
 
 test compare-liberty-option-missing {the lib mode with a missing --liberty file fails and names it} -body {
     set status [catch {exec tclsh [file join $root scripts compare.tcl] compare_small --lib \
@@ -452,6 +665,32 @@ foreach corner {typ_1p20V_25C slow_1p08V_125C} {
             set limit [expr {[string match cq_* $name] ? 0.02 * $theirs : 5.0}]
             if {abs($ours - $theirs) > $limit} {
                 format "%.1f against %.1f ps" $ours $theirs
+            }
+        } -result {}
+    }
+}
+
+# The Liberty's excess over the bench's longest beyond 2 ps or 5% at
+# the first grid point, and the hold of rising D at the slowest point
+# both ways, against the limits of the rows in signoff/mavote.toml
+foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+    foreach {name limit} {
+        setup_rise_over         0
+        setup_fall_over         0
+        hold_fall_over          0
+        hold_rise_over          0
+        hold_rise_slowest_short 2
+        hold_rise_slowest_over  0
+    } {
+        test compare-liberty-[lindex [split $corner _] 0]-$name \
+            "$name at most $limit ps against the committed Liberty at $corner" -constraints extracted -body {
+            set figures [bench_first $corner]
+            set edge [string range $name 0 [string last _ $name]-1]
+            set value [expr {1000.0 * [dict get $figures $name]}]
+            if {$value > $limit} {
+                format "%.1f ps, the bench's longest %.1f against the Liberty's %.1f ps" $value \
+                    [expr {1000.0 * [dict get $figures $edge]}] \
+                    [expr {1000.0 * [dict get $figures lib_$edge]}]
             }
         } -result {}
     }

@@ -1,16 +1,16 @@
 /* ------------------------------------------------------------------
-   compare_liberty.lib   first grid point for the comparison bench
+   compare_liberty.lib   first and slowest grid points for the comparison bench
    ------------------------------------------------------------------ */
 library (mavote_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
-  lu_table_template (CONSTRAINT_2x2) {
+  lu_table_template (CONSTRAINT_3x3) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.0186, 0.5");
-    index_2 ("0.0186, 0.5");
+    index_1 ("0.0186, 0.5, 2.5074");
+    index_2 ("0.0186, 0.5, 2.5074");
   }
   lu_table_template (TIMING_DELAY_2x2) {
     variable_1 : input_net_transition;
@@ -28,21 +28,21 @@ library (mavote_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          values ("0.125, 0.245", "0.075, 0.17");
+        rise_constraint (CONSTRAINT_3x3) {
+          values ("0.125, 0.245, 0.131667", "0.075, 0.17, 0.171667", "0.085, 0.15, 0.17");
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          values ("0.071875, 0.181875", "0.391875, 0.366875");
+        fall_constraint (CONSTRAINT_3x3) {
+          values ("0.071875, 0.181875, 1.72833", "0.391875, 0.366875, 1.26333", "0.89, 0.7, 1.28333");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          values ("-0.00625, -0.06125", "0.31375, 0.09375");
+        rise_constraint (CONSTRAINT_3x3) {
+          values ("-0.00625, -0.06125, 1.65333", "0.31375, 0.09375, 0.998333", "0.8125, 0.5175, 1.39833");
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          values ("0.053125, -0.036875", "0.248125, 0.143125");
+        fall_constraint (CONSTRAINT_3x3) {
+          values ("0.053125, -0.036875, 0.562292", "0.248125, 0.143125, 0.457292", "0.400625, 0.305625, 0.497292");
         }
       }
     }
