@@ -38,6 +38,10 @@ namespace eval char {
     }
 
     variable ng
+
+    # 1 searches each constraint table in a child session of its own,
+    # as the command line does; 0 searches them in the cell's session
+    variable tables_apart 0
 }
 
 proc char::fail {message} {
@@ -307,12 +311,6 @@ proc char::pin_power {cell corner pin name slew fastest clock_high leak} {
 }
 
 # ------------------------------------------------------------------ constraint searches
-proc char::probe_pair {corner recipe kind data_slew clock_slew fastest load settled histories \
-        parameters {with_kept 1}} {
-    return [bench::constraint_probe ::char::ng $corner $recipe $kind $data_slew $clock_slew \
-        $fastest $load $settled $histories $parameters $with_kept]
-}
-
 # Probes of the searches at the given positions of a pair, the others
 # given no parameter. A probe error names its position in the subset.
 proc char::probe_some {positions probe parameters} {
@@ -330,102 +328,154 @@ proc char::probe_some {positions probe parameters} {
     return [lmap position $positions {lindex $outcomes $position}]
 }
 
-# Both searches of one grid point at one load with the changing Q
-# alone deciding, as constraint_point's arguments
-proc char::changing_point {point load histories specs} {
-    upvar 1 settled settled
-    lassign $point cell corner recipe kind data_slew clock_slew fastest where
-    set edges [expr {$kind eq "setup" ? {rise fall} : {fall rise}}]
-    set probe [list char::probe_pair $corner $recipe $kind $data_slew $clock_slew $fastest \
-        $load [point_settled $point $load $histories] $histories]
-    return [at_point $cell $corner $kind $edges "$where, changing Q alone" {
-        search::together [list char::probe_alone $probe] $specs
-    }]
-}
-
-proc char::probe_alone {probe parameters} {
-    return [{*}$probe $parameters 0]
-}
-
-# Settled CQ {a cq b cq} of a grid point, load and history of each
-# search, found once and kept in the caller's settled
-proc char::point_settled {point load histories} {
+# Settled CQ of each changing instance of a grid point at one load,
+# found once and kept in the caller's settled
+proc char::point_settled {point searches load} {
     upvar 1 settled settled
     variable ng
     lassign $point cell corner recipe kind data_slew clock_slew fastest where
-    set cq {}
-    foreach search {a b} history $histories {
-        set key [list $data_slew $clock_slew $load $history]
-        if {![dict exists $settled $key]} {
-            dict set settled $key [step $cell $corner \
-                "settled CLK to Q $where, load [ns $load] pF, history $history" {
-                bench::constraint_settled ng $corner $recipe $data_slew $clock_slew \
-                    $fastest $load $history
-            }]
-        }
-        dict set cq $search [dict get $settled $key $search]
+    set key [list $kind $data_slew $clock_slew $load]
+    if {![dict exists $settled $key]} {
+        dict set settled $key [step $cell $corner \
+            "settled CLK to Q for $kind $where, load [ns $load] pF" {
+            bench::constraint_settled ng $corner $recipe $kind $data_slew $clock_slew \
+                $fastest $load $searches
+        }]
     }
-    return $cq
+    return [dict get $settled $key]
 }
 
 # Runs script in the caller; an error names the constraint and grid point
-proc char::at_point {cell corner kind edges where script} {
+proc char::at_point {point edge where script} {
+    lassign $point cell corner recipe kind
     if {[catch {uplevel 1 $script} results options]} {
-        set code [dict get $options -errorcode]
         set what "${kind}_rising"
-        if {[lindex $code 0] eq "SEARCH"} {
-            append what " [lindex $edges [lindex $code 1]]_constraint"
+        if {[lindex [dict get $options -errorcode] 0] eq "SEARCH"} {
+            append what " ${edge}_constraint"
         }
         fail "$cell [dict get $corner name]: $what $where: $results"
     }
     return $results
 }
 
-# Both searches of one grid point with the given histories: at the
-# smallest load, then each result probed at the largest load and
-# searched on upwards from it where that load needs more. point is
-# {cell corner recipe kind data_slew clock_slew fastest where}, and
-# the caller's settled keeps the settled CQs found.
-proc char::constraint_point {point smallest largest histories specs upper} {
+# Edge of the constraint tables whose search captures want
+proc char::edge_of {kind want} {
+    return [expr {($kind eq "setup") == $want ? "rise" : "fall"}]
+}
+
+# One search of a grid point over all its instances: at the smallest
+# load, then its result probed at the largest load and searched on
+# upwards from it where that load needs more. point is {cell corner
+# recipe kind data_slew clock_slew fastest where}, the search is the one
+# at position (0 captures 1, 1 captures 0) of bench::constraint_probe,
+# and the caller's settled keeps the settled CQs found.
+proc char::constraint_point {point searches position smallest largest spec upper} {
     upvar 1 settled settled
     lassign $point cell corner recipe kind data_slew clock_slew fastest where
-    set edges [expr {$kind eq "setup" ? {rise fall} : {fall rise}}]
+    set edge [edge_of $kind [expr {1 - $position}]]
     set probes {}
     foreach load [list $smallest $largest] {
-        dict set probes $load [list char::probe_pair $corner $recipe $kind $data_slew \
-            $clock_slew $fastest $load [point_settled $point $load $histories] $histories]
+        dict set probes $load [list char::probe_some [list $position] \
+            [list bench::constraint_probe ::char::ng $corner $recipe $kind $data_slew \
+                $clock_slew $fastest $load $searches [point_settled $point $searches $load]]]
     }
 
-    set results [at_point $cell $corner $kind $edges $where {
-        search::together [dict get $probes $smallest] $specs
-    }]
-    set large [dict get $probes $largest]
-    set outcomes [at_point $cell $corner $kind $edges "$where, largest load" {
-        {*}$large $results
-    }]
-    set positions {}
-    set more_specs {}
-    foreach outcome $outcomes result $results position {0 1} {
-        if {$outcome ne "captured"} {
-            set half [expr {$search::resolution / 2.0}]
-            lappend positions $position
-            lappend more_specs [list [expr {$result + $half}] $half $result $upper]
+    set result [lindex [at_point $point $edge $where {
+        search::together [dict get $probes $smallest] [list $spec]
+    }] 0]
+    set outcome [lindex [at_point $point $edge "$where, largest load" {
+        {*}[dict get $probes $largest] [list $result]
+    }] 0]
+    if {$outcome ne "captured"} {
+        set half [expr {$search::resolution / 2.0}]
+        set result [lindex [at_point $point $edge "$where, largest load" {
+            search::together [dict get $probes $largest] \
+                [list [list [expr {$result + $half}] $half $result $upper]]
+        }] 0]
+    }
+    return $result
+}
+
+# Rows of one constraint table of a cell: kind setup or hold, and the
+# data edge of the search that captures want. Each entry is the longest
+# over the instances of bench::constraint_searches that capture want.
+proc char::constraint_table {cell corner kit netlist kind want} {
+    set recipe [dict get $library::recipes $cell]
+    lassign [dict get [template $kit TIMING_DELAY_7x7ds1 \
+        {input_net_transition total_output_net_capacitance}] indices] slews loads
+    lassign [dict get [template $kit CONSTRAINT_4x4 \
+        {constrained_pin_transition related_pin_transition}] indices] data_slews clock_slews
+    set fastest [lindex $slews 0]
+    set smallest [tcl::mathfunc::min {*}$loads]
+    set largest [tcl::mathfunc::max {*}$loads]
+    set position [expr {1 - $want}]
+    set default [expr {$kind eq "setup" ? 0.05 : 0.0}]
+
+    set found [dict create]
+    set settled [dict create]
+    for {set i 0} {$i < [llength $data_slews]} {incr i} {
+        set data_slew [lindex $data_slews $i]
+        set searches [lsearch -all -inline -index 1 \
+            [bench::constraint_searches $kind $data_slew $fastest] $want]
+        constraint_deck $cell $corner $netlist $recipe $searches
+        for {set j 0} {$j < [llength $clock_slews]} {incr j} {
+            set clock_slew [lindex $clock_slews $j]
+            set where "at data slew [ns $data_slew] ns, clock slew [ns $clock_slew] ns"
+            lassign [bench::constraint_bounds $kind $data_slew $clock_slew] lower upper
+            set seed [seed $found $i $j $data_slews $clock_slews $default]
+            set halfwidth [expr {$i == 0 && $j == 0 ? 0.1 : 0.01}]
+            set spec [list [expr {min($upper, max($lower, $seed))}] $halfwidth $lower $upper]
+            set point [list $cell $corner $recipe $kind $data_slew $clock_slew $fastest $where]
+            set result [constraint_point $point $searches $position $smallest $largest \
+                $spec $upper]
+            # to the femtosecond, so that a bisection's rounding error
+            # near 0 is not written as 3.5e-18 ns
+            dict set found $i,$j [expr {round($result * 1e6) / 1e6}]
         }
     }
-    if {[llength $positions]} {
-        set subset [lmap position $positions {lindex $edges $position}]
-        set more [at_point $cell $corner $kind $subset "$where, largest load" {
-            search::together [list char::probe_some $positions $large] $more_specs
-        }]
-        foreach position $positions result $more {
-            lset results $position $result
+    set rows {}
+    for {set i 0} {$i < [llength $data_slews]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength $clock_slews]} {incr j} {
+            lappend row [dict get $found $i,$j]
         }
+        lappend rows $row
     }
-    return $results
+    return $rows
+}
+
+# Loads the constraint deck of a set of searches unless it is loaded
+proc char::constraint_deck {cell corner netlist recipe searches} {
+    variable ng
+    variable loaded_searches
+    set names [lmap search $searches {lindex $search 0}]
+    if {[info exists loaded_searches] && $loaded_searches eq $names} {
+        return
+    }
+    set deck [file join [dict get $ng folder] ${cell}_constraint.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [step $cell $corner "constraint bench" {
+        bench::deck $cell $corner $netlist $recipe [bench::constraint_instances $searches]
+    }]
+    close $handle
+    step $cell $corner "loading $deck" {
+        session::values [session::send ng [list "remcirc" "source [file normalize $deck]"]] {}
+    }
+    set loaded_searches $names
 }
 
 # ------------------------------------------------------------------ one cell
 proc char::characterise {cell corner kit netlist} {
+    # the constraint searches run beside the rest, in sessions of their own
+    set children [start_tables $cell $corner]
+    if {[catch {characterise_rest $cell $corner $kit $netlist $children} result options]} {
+        stop_tables $children
+        return -options $options $result
+    }
+    return $result
+}
+
+proc char::characterise_rest {cell corner kit netlist children} {
     variable ng
     set recipe [dict get $library::recipes $cell]
     set vdd [dict get $corner vdd]
@@ -445,8 +495,9 @@ proc char::characterise {cell corner kit netlist} {
         fail "the kit's power and delay templates have different indices"
     }
     set passive_slews [lindex [dict get $passive_template indices] 0]
-    lassign [dict get $constraint_template indices] data_slews clock_slews
     set fastest [lindex $slews 0]
+    set smallest_load [tcl::mathfunc::min {*}$loads]
+    set largest_load [tcl::mathfunc::max {*}$loads]
     set area [lef_area $cell]
 
     # leakage first, from decks of its own, before the bench is loaded
@@ -530,75 +581,8 @@ proc char::characterise {cell corner kit netlist} {
     }
     proc_power_tables
 
-    # setup and hold, from a clocked-in state with Q changing and Q kept,
-    # searched at the smallest load; each result is then probed at the
-    # largest load and searched on upwards where that load needs more.
-    # Each data edge takes the history in which the changing Q alone
-    # needs the longer constraint at the first grid point.
-    set smallest_load [tcl::mathfunc::min {*}$loads]
-    set largest_load [tcl::mathfunc::max {*}$loads]
-    set deck [file join [dict get $ng folder] ${cell}_constraint.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [step $cell $corner "constraint bench" {
-        bench::deck $cell $corner $netlist $recipe $bench::constraint_instances
-    }]
-    close $handle
-    step $cell $corner "loading $deck" {
-        session::values [session::send ng [list "remcirc" "source [file normalize $deck]"]] {}
-    }
-    set constraints [dict create]
-    set settled [dict create]
-    foreach kind {setup hold} edges {{rise fall} {fall rise}} default {0.05 0.0} {
-        set found(rise) [dict create]
-        set found(fall) [dict create]
-        set chosen {}
-        for {set i 0} {$i < [llength $data_slews]} {incr i} {
-            set data_slew [lindex $data_slews $i]
-            for {set j 0} {$j < [llength $clock_slews]} {incr j} {
-                set clock_slew [lindex $clock_slews $j]
-                set where "at data slew [ns $data_slew] ns, clock slew [ns $clock_slew] ns"
-                lassign [bench::constraint_bounds $kind $data_slew $clock_slew] lower upper
-                set specs {}
-                foreach edge $edges {
-                    set seed [seed $found($edge) $i $j $data_slews $clock_slews $default]
-                    set halfwidth [expr {$i == 0 && $j == 0 ? 0.1 : 0.01}]
-                    set seed [expr {min($upper, max($lower, $seed))}]
-                    lappend specs [list $seed $halfwidth $lower $upper]
-                }
-                set point [list $cell $corner $recipe $kind $data_slew $clock_slew $fastest $where]
-
-                # the kept Q would hide which history the changing Q needs
-                if {$i == 0 && $j == 0} {
-                    set runs {}
-                    foreach history {high low} {
-                        lappend runs [changing_point $point $smallest_load \
-                            [list $history $history] $specs]
-                    }
-                    set chosen [lmap high [lindex $runs 0] low [lindex $runs 1] {
-                        expr {$low > $high ? "low" : "high"}
-                    }]
-                }
-                set results [constraint_point $point $smallest_load $largest_load $chosen \
-                    $specs $upper]
-                # to the femtosecond, so that a bisection's rounding error
-                # near 0 is not written as 3.5e-18 ns
-                foreach edge $edges result $results {
-                    dict set found($edge) $i,$j [expr {round($result * 1e6) / 1e6}]
-                }
-            }
-        }
-        foreach edge {rise fall} {
-            set rows {}
-            for {set i 0} {$i < [llength $data_slews]} {incr i} {
-                set row {}
-                for {set j 0} {$j < [llength $clock_slews]} {incr j} {
-                    lappend row [dict get $found($edge) $i,$j]
-                }
-                lappend rows $row
-            }
-            dict set constraints $kind $edge $rows
-        }
-    }
+    # setup and hold tables, from the searches started above
+    set constraints [finish_tables $cell $corner $kit $netlist $children]
 
     # Liberty cell
     set leakage_states {}
@@ -725,21 +709,156 @@ proc char::input_pin {name clock max_transition capacitance power timings} {
     return $pin
 }
 
+# ------------------------------------------------------------------ constraint sessions
+# Run folder of one constraint table
+proc char::table_folder {corner kind want} {
+    variable root
+    return [file join $root build char [dict get $corner name]_${kind}_[edge_of $kind $want]]
+}
+
+# Starts a child session for each constraint table, or none where the
+# tables are searched in this session
+proc char::start_tables {cell corner} {
+    variable tables_apart
+    if {!$tables_apart} {
+        return {}
+    }
+    if {![info exists ::char::children]} {
+        set ::char::children {}
+    }
+    set children {}
+    foreach kind {setup hold} {
+        foreach want {1 0} {
+            file delete -force [file join [table_folder $corner $kind $want] $cell.rows]
+            set channel [open |[list [info nameofexecutable] $::char_script \
+                --corner [dict get $corner name] --search $kind:$want $cell 2>@1] r]
+            fconfigure $channel -blocking 0 -buffering line
+            dict set ::char::children $channel open
+            fileevent $channel readable [list char::child_output $channel]
+            lappend children [list $kind $want $channel]
+        }
+    }
+    return $children
+}
+
+proc char::stop_tables {children} {
+    foreach child $children {
+        set channel [lindex $child 2]
+        if {[dict get $::char::children $channel] eq "open"} {
+            foreach id [pid $channel] {
+                catch {exec kill $id}
+            }
+        }
+    }
+}
+
+# Constraint tables as {kind {edge rows ...}}, from the child sessions
+# or searched here
+proc char::finish_tables {cell corner kit netlist children} {
+    set constraints [dict create]
+    if {![llength $children]} {
+        variable loaded_searches
+        unset -nocomplain loaded_searches
+        foreach kind {setup hold} {
+            foreach want {1 0} {
+                dict set constraints $kind [edge_of $kind $want] \
+                    [constraint_table $cell $corner $kit $netlist $kind $want]
+            }
+        }
+        return $constraints
+    }
+
+    set channels [lmap child $children {lindex $child 2}]
+    while {[lsearch -exact [lmap channel $channels {dict get $::char::children $channel}] open] >= 0} {
+        vwait ::char::children
+    }
+    foreach child $children {
+        lassign $child kind want channel
+        set what "$cell [dict get $corner name]: ${kind}_rising [edge_of $kind $want]_constraint"
+        if {[dict get $::char::children $channel] ne "ok"} {
+            fail "$what: its session failed"
+        }
+        dict set constraints $kind [edge_of $kind $want] \
+            [read_rows [file join [table_folder $corner $kind $want] $cell.rows] $kit $what]
+    }
+    return $constraints
+}
+
+# Rows written by a child session, checked against the kit's constraint
+# template
+proc char::read_rows {path kit what} {
+    lassign [dict get [template $kit CONSTRAINT_4x4 \
+        {constrained_pin_transition related_pin_transition}] indices] data_slews clock_slews
+    if {[catch {set handle [open $path]} message]} {
+        fail "$what: no rows from its session ($message)"
+    }
+    set rows [read $handle]
+    close $handle
+    set good [expr {[string is list $rows] && [llength $rows] == [llength $data_slews]}]
+    foreach row [expr {$good ? $rows : {}}] {
+        if {![string is list $row] || [llength $row] != [llength $clock_slews]} {
+            set good 0
+            break
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                set good 0
+            }
+        }
+    }
+    if {!$good} {
+        fail "$what: garbled rows in $path"
+    }
+    return $rows
+}
+
+# One constraint table in a session of its own, written to its folder
+proc char::run_table {corner_name cell kind want} {
+    variable root
+    variable ng
+    set corner [corner $corner_name]
+    set kit [kit_header $corner]
+    set folder [table_folder $corner $kind $want]
+    set ng [open_session $folder]
+    set status [catch {
+        set start [clock milliseconds]
+        set rows [constraint_table $cell $corner $kit \
+            [file join $root build extracted $cell.spice] $kind $want]
+        set handle [open [file join $folder $cell.rows] w]
+        puts $handle [join [lmap row $rows {list $row}] \n]
+        close $handle
+        puts [format "char: %s %s %s_rising %s_constraint %.1f s" $cell $corner_name $kind \
+            [edge_of $kind $want] [expr {([clock milliseconds] - $start) / 1000.0}]]
+        flush stdout
+    } message options]
+    session::close_session ng
+    if {$status} {
+        return -options $options $message
+    }
+}
+
+# ngspice session in a run folder of its own, one thread
+proc char::open_session {folder} {
+    file mkdir $folder
+    file copy -force [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK_ROOT) [pdk_root]
+    set session [session::open_session $folder]
+    if {[catch {session::values [session::send session [list "set num_threads=1"]] {}} message]} {
+        session::close_session session
+        error $message
+    }
+    return $session
+}
+
 # ------------------------------------------------------------------ session
 proc char::run_session {corner_name cells folder_name} {
     variable root
     variable ng
     set corner [corner $corner_name]
     set kit [kit_header $corner]
-    set folder [file join $root build char $folder_name]
-    file mkdir $folder
-    file copy -force [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set ::env(PDK) ihp-sg13g2
-    set ::env(PDK_ROOT) [pdk_root]
-
-    set ng [session::open_session $folder]
+    set ng [open_session [file join $root build char $folder_name]]
     set status [catch {
-        session::values [session::send ng [list "set num_threads=1"]] {}
         foreach cell $cells {
             set start [clock milliseconds]
             set netlist [file join $root build extracted $cell.spice]
@@ -810,6 +929,8 @@ proc char::child_output {channel} {
 proc char::main {arguments} {
     variable root
     set corner_name ""
+    set search ""
+    set searched 0
     set jobs 1
     set session_number 0
     set cells {}
@@ -819,6 +940,8 @@ proc char::main {arguments} {
             --corner  { set corner_name [lindex $arguments [incr i]] }
             --jobs    { set jobs [lindex $arguments [incr i]] }
             --session { set session_number [lindex $arguments [incr i]] }
+            --search  { set search [lindex $arguments [incr i]]
+                        set searched 1 }
             default {
                 if {[string match -* $word]} {
                     fail "unknown option $word"
@@ -854,6 +977,16 @@ proc char::main {arguments} {
         fail "ngspice is not on the PATH"
     }
 
+    # a child session of one constraint table
+    if {$searched} {
+        if {![regexp {^(setup|hold):([01])$} $search -> kind want] || [llength $cells] != 1} {
+            fail "--search takes setup:1, setup:0, hold:1 or hold:0 and one cell"
+        }
+        run_table $corner_name [lindex $cells 0] $kind $want
+        return
+    }
+
+    variable tables_apart 1
     set start [clock milliseconds]
     set sessions [expr {min($jobs, [llength $cells])}]
     if {$session_number} {

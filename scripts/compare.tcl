@@ -60,11 +60,13 @@ namespace eval compare {
     # At typ and 1 fF, D falling 74 ps after a captured 1 still leaves Q
     # high at 7 ns, the end of a Section IV run, and Q is low at 7.1 ns.
     variable long_stop   20.0
+    variable seeds       {}
 
     # setup and hold conditions of the lib mode, each searched for both
-    # data edges: Q changing in history high or low, or kept, at 1 fF or
+    # data edges: Q changing in history high, low or idle, or kept, at 1 fF or
     # at max_capacitance
-    variable conditions  {high_small low_small keep_small high_large low_large keep_large}
+    variable conditions  {high_small low_small idle_small keep_small high_large low_large idle_large
+        keep_large}
     variable keep_band   0.1
     variable edge_names  {setup,1 setup_rise setup,0 setup_fall hold,1 hold_fall hold,0 hold_rise}
     variable edge_probes {{setup 1} {setup 0} {hold 1} {hold 0}}
@@ -193,9 +195,10 @@ proc compare::write_deck {path header netlist cell_name cell slots lib {stored {
 # (move, move_ramp) or that of a setup's settled run (reference,
 # reference_ramp), and the measured edge of CLK (edge, clock_ramp) and
 # of D (data_ramp). The lib mode takes them from bench::constraint_timing
-# at the grid point, history low or high (any other), moved so that
+# for the kind of the probe (a settled run as hold, a reference as setup)
+# at the grid point, history low, idle or high (any other), moved so that
 # the measured edge begins at the point's edge.
-proc compare::phases {lib {history high} {point first}} {
+proc compare::phases {lib {history high} {point first} {kind hold}} {
     variable edge
     if {!$lib} {
         variable first_edge
@@ -209,8 +212,9 @@ proc compare::phases {lib {history high} {point first}} {
     variable lib_slew
     variable points
     set slews [dict get $points $point]
-    set timing [bench::constraint_timing [dict get $slews data] [dict get $slews clock] \
-        $lib_slew [expr {$history eq "low" ? "low" : "high"}] [dict get $slews move]]
+    set timing [bench::constraint_timing [expr {$kind in {setup reference} ? "setup" : "hold"}] \
+        [dict get $slews data] [dict get $slews clock] $lib_slew \
+        [expr {$history in {low idle} ? $history : "high"}] [dict get $slews move]]
     set at [point_edge $lib $point]
     set shift [expr {$at - [dict get $timing begin]}]
     set phases [dict create first [expr {$bench::start + $shift}] edge $at]
@@ -235,10 +239,13 @@ proc compare::point_edge {lib point} {
     variable lib_slew
     variable points
     set slews [dict get $points $point]
-    set begins [lmap history {high low} {
-        dict get [bench::constraint_timing [dict get $slews data] [dict get $slews clock] \
-            $lib_slew $history [dict get $slews move]] begin
-    }]
+    set begins {}
+    foreach kind {setup hold} {
+        foreach history {high low idle} {
+            lappend begins [dict get [bench::constraint_timing $kind [dict get $slews data] \
+                [dict get $slews clock] $lib_slew $history [dict get $slews move]] begin]
+        }
+    }
     return [expr {max($edge, ceil([tcl::mathfunc::max {*}$begins]))}]
 }
 
@@ -254,12 +261,12 @@ proc compare::bounds {lib kind {point first}} {
     return $limits
 }
 
-# A kept probe sees the measured edge alone.
-proc compare::clock_points {{history change} {lib 0} {point first}} {
-    set phases [phases $lib $history $point]
+# A kept or idle probe sees the measured edge alone.
+proc compare::clock_points {{history change} {lib 0} {point first} {kind hold}} {
+    set phases [phases $lib $history $point $kind]
     dict with phases {
         set measured [list $edge 0 [expr {$edge + $clock_ramp}] 1]
-        if {$history eq "keep"} {
+        if {$history in {keep idle}} {
             return [list 0 0 {*}$measured]
         }
         return [list 0 0 $first 0 [expr {$first + $pulse_ramp}] 1 \
@@ -275,10 +282,10 @@ proc compare::clock_points {{history change} {lib 0} {point first}} {
 # operating point of its value with CLK low and D at the other value,
 # as the characteriser's does, and so takes the same waves.
 proc compare::data_points {kind value parameter {history change} {lib 0} {point first}} {
-    if {$history ni {change high low keep}} {
+    if {$history ni {change high low idle keep}} {
         fail "unknown probe history '$history'"
     }
-    set phases [phases $lib $history $point]
+    set phases [phases $lib $history $point $kind]
     set other [expr {1 - $value}]
     dict with phases {
         set middle [expr {$edge + ($clock_ramp - $data_ramp) / 2.0}]
@@ -339,7 +346,7 @@ proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
         }
         set data [data_points $kind $value $parameter $history $lib $point]
         lappend lines \
-            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $history $lib $point] $vdd]" \
+            "alter @vsc$slot\[pwl\] = [pwl_vector [clock_points $history $lib $point $kind] $vdd]" \
             "alter @vsd$slot\[pwl\] = [pwl_vector $data $vdd]"
         if {$load ne ""} {
             lappend lines "alter cl$slot = [format %g $load]"
@@ -414,7 +421,7 @@ proc compare::timing_run {probes vdd lib {load ""} {until ""}} {
 # clocked-in pulse has fallen and D from the start of D's last edge,
 # which at the slowest grid point may lie over 4 ns before CLK.
 proc compare::windows {kind data lib history point} {
-    set phases [phases $lib $history $point]
+    set phases [phases $lib $history $point $kind]
     if {$lib} {
         return [list [expr {[dict get $phases fall] + [dict get $phases pulse_ramp]}] \
             [lindex $data end-3]]
@@ -598,14 +605,24 @@ proc compare::probes {parameters} {
 # ------------------------------------------------------------------
 # Setup and hold (ns) of the searches, each {kind value history size
 # point}, at 1 ps, from the pin-level times of their boundary probes,
-# and the parameters found at the sources
+# and the parameters found at the sources. In the lib mode each search
+# starts from a 20 ps bracket around the Liberty's value, which saves
+# probes and leaves the result as it is, because both ends are probed
+# and the bracket widens until they differ.
 proc compare::search_pass {searches} {
     variable lib
+    variable seeds
     set ::compare::searches $searches
     set specs [lmap search $searches {
-        lassign $search kind - - - point
+        lassign $search kind value - - point
         lassign [bounds $lib $kind $point] lower upper
-        list 0.1 0.1 $lower $upper
+        set name [expr {$lib ? [edge_name [list $kind $value] $point] : ""}]
+        if {$lib && [dict exists $seeds $name]} {
+            set seed [expr {min($upper, max($lower, [dict get $seeds $name]))}]
+            list $seed 0.01 $lower $upper
+        } else {
+            list 0.1 0.1 $lower $upper
+        }
     }]
     set saved $search::resolution
     set search::resolution 0.001
@@ -639,10 +656,10 @@ proc compare::search_pass {searches} {
 }
 
 # Settled CQ, setup and hold at 10% CQ growth, and the least D to Q of
-# each data edge, in ns at the cell's pins. The lib mode adds the second
-# history, the kept probes, the runs at large (F) and the later grid
-# points, gives each setup and hold the longest of its six conditions
-# and leaves out the least D to Q.
+# each data edge, in ns at the cell's pins. The lib mode adds the other
+# histories, the kept probes, the runs at large (F) and the later grid
+# points, gives each setup and hold the longest of its conditions and
+# leaves out the least D to Q.
 proc compare::timing {supply with_lib {large ""}} {
     variable sweep_points
     variable sweeps
@@ -657,7 +674,8 @@ proc compare::timing {supply with_lib {large ""}} {
     set figures {}
     set settled {}
     foreach point [grid_points] {
-        foreach condition [expr {$lib ? {high_small low_small high_large low_large} : "change_small"}] {
+        foreach condition [expr {$lib ? {high_small low_small idle_small high_large low_large idle_large}
+                : "change_small"}] {
             lassign [split $condition _] history size
             set probes [settled_probes $point $history]
             set results [timing_run $probes $vdd $lib {*}[condition_run $size $point]]
@@ -1096,7 +1114,7 @@ proc compare::allowance {theirs} {
     return [expr {max($allowance_floor, $allowance_share * abs($theirs))}]
 }
 
-# Lib-mode figures in print order, each setup and hold with its six
+# Lib-mode figures in print order, each setup and hold with its
 # conditions, its longest, the Liberty's value, the Liberty's shortfall
 # against the longest and its excess over the longest beyond the
 # allowance
@@ -1159,6 +1177,7 @@ proc compare::measure {folder header netlist cell_name lib {liberty ""}} {
             fail $message
         }
         if {$lib} {
+            variable seeds $reference
             set figures [against_liberty [timing $vdd 1 [dict get $reference max_capacitance]] $reference]
         } else {
             set figures [timing $vdd 0]

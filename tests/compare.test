@@ -117,7 +117,7 @@ proc judged {longest theirs} {
     set figures {cq_rise 0.09 cq_fall 0.22}
     set reference {}
     foreach name [compare::figure_names] {
-        set figures [dict merge $figures [conditions $name {0 0 0 0 0 0}]]
+        set figures [dict merge $figures [conditions $name [lrepeat 8 0]]]
         dict set figures $name [expr {$longest / 1000.0}]
         dict set reference $name [expr {$theirs / 1000.0}]
     }
@@ -232,21 +232,23 @@ test compare-keep-toy-never {a kept Q left at VDD/2 is not captured} -body {
     toy_keep compare_keep_never 1
 } -result not_captured
 
-test compare-longest-first {the longest of six conditions, first} -body {
+test compare-longest-first {the longest of eight conditions, first} -body {
     set figures {}
     foreach name [compare::figure_names] {
-        set figures [dict merge $figures [conditions $name {0.09 0.01 0.02 0.03 0.04 0.05}]]
+        set figures [dict merge $figures [conditions $name {0.09 0.01 0.02 0.03 0.04 0.05 0.06 0.07}]]
     }
     set longest [compare::longest $figures]
     lmap name [compare::figure_names] {dict get $longest $name}
 } -result {0.09 0.09 0.09 0.09 0.09}
 
-test compare-longest-last {the longest of six conditions, last} -body {
+test compare-longest-last {the longest of eight conditions, last} -body {
     set figures {}
     foreach name [compare::figure_names] values {
-        {0.01 0.02 0.03 0.04 0.05 0.09} {-0.05 -0.04 -0.03 -0.06 -0.07 -0.01}
-        {0.0744 0.0751 0.0906 0.0789 0.0790 0.0907} {0.125 0.118 0.041 0.101 0.110 0.126}
-        {0.1432 0.1471 0.0710 0.1390 0.1460 0.1473}
+        {0.01 0.02 0.015 0.03 0.04 0.05 0.045 0.09}
+        {-0.05 -0.04 -0.045 -0.03 -0.06 -0.07 -0.065 -0.01}
+        {0.0744 0.0751 0.0752 0.0906 0.0789 0.0790 0.0791 0.0907}
+        {0.125 0.118 0.119 0.041 0.101 0.110 0.111 0.126}
+        {0.1432 0.1471 0.1465 0.0710 0.1390 0.1460 0.1461 0.1473}
     } {
         set figures [dict merge $figures [conditions $name $values]]
     }
@@ -254,12 +256,22 @@ test compare-longest-last {the longest of six conditions, last} -body {
     lmap name [compare::figure_names] {dict get $longest $name}
 } -result {0.09 -0.01 0.0907 0.126 0.1473}
 
+test compare-longest-idle {an idle condition's longest, at 1 fF or at the largest load} -body {
+    set figures {}
+    foreach name [compare::figure_names] {
+        set figures [dict merge $figures [conditions $name [lrepeat 8 0]]]
+    }
+    lmap values {{0.10 0.11 0.1743 0.05 0.09 0.10 0.1742 0.04} {0.10 0.11 0.1742 0.05 0.09 0.10 0.1743 0.04}} {
+        dict get [compare::longest [dict merge $figures [conditions hold_rise $values]]] hold_rise
+    }
+} -result {0.1743 0.1743}
+
 test compare-longest-slowest {the slowest point's longest, in either order} -body {
     set figures {}
     foreach name [compare::figure_names] {
-        set figures [dict merge $figures [conditions $name {0 0 0 0 0 0}]]
+        set figures [dict merge $figures [conditions $name [lrepeat 8 0]]]
     }
-    lmap values {{0.1473 0.1471 0.0710 0.1390 0.1460 0.0650} {0.1471 0.1473 0.0710 0.1390 0.1460 0.0650}} {
+    lmap values {{0.1473 0.1471 0.1472 0.0710 0.1390 0.1460 0.1455 0.0650} {0.1471 0.1473 0.1472 0.0710 0.1390 0.1460 0.1455 0.0650}} {
         dict get [compare::longest [dict merge $figures [conditions hold_rise_slowest $values]]] \
             hold_rise_slowest
     }
@@ -274,19 +286,19 @@ test compare-against-liberty {the Liberty's shortfall is the bench's longest min
     set reference {}
     foreach name [compare::figure_names] longest {0.010 0.050 0.0906 0.120 0.1473} \
             theirs {0.012 0.050 0.0719 0.124 0.131667} {
-        set figures [dict merge $figures [conditions $name [list $longest 0 0 0 0 0]]]
+        set figures [dict merge $figures [conditions $name [list $longest 0 0 0 0 0 0 0]]]
         dict set figures $name $longest
         dict set reference $name $theirs
     }
     set result [compare::against_liberty $figures $reference]
-    list [lrange [dict keys $result] 2 11] [lrange [dict keys $result] end-9 end] \
+    list [lrange [dict keys $result] 2 13] [lrange [dict keys $result] end-11 end] \
         [lmap name [compare::figure_names] {
             format %.1f [expr {1000.0 * [dict get $result ${name}_short]}]
         }] \
         [lmap name [compare::figure_names] {
             format %.1f [expr {1000.0 * [dict get $result ${name}_over]}]
         }]
-} -result {{setup_rise_high_small setup_rise_low_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short setup_rise_over} {hold_rise_slowest_high_small hold_rise_slowest_low_small hold_rise_slowest_keep_small hold_rise_slowest_high_large hold_rise_slowest_low_large hold_rise_slowest_keep_large hold_rise_slowest lib_hold_rise_slowest hold_rise_slowest_short hold_rise_slowest_over} {-2.0 0.0 18.7 -4.0 15.6} {0.0 -2.5 -22.3 -2.2 -22.2}}
+} -result {{setup_rise_high_small setup_rise_low_small setup_rise_idle_small setup_rise_keep_small setup_rise_high_large setup_rise_low_large setup_rise_idle_large setup_rise_keep_large setup_rise lib_setup_rise setup_rise_short setup_rise_over} {hold_rise_slowest_high_small hold_rise_slowest_low_small hold_rise_slowest_idle_small hold_rise_slowest_keep_small hold_rise_slowest_high_large hold_rise_slowest_low_large hold_rise_slowest_idle_large hold_rise_slowest_keep_large hold_rise_slowest lib_hold_rise_slowest hold_rise_slowest_short hold_rise_slowest_over} {-2.0 0.0 18.7 -4.0 15.6} {0.0 -2.5 -22.3 -2.2 -22.2}}
 
 # The allowance is 2 ps below a Liberty value of 40 ps and 5% of it
 # above, so 30 ps and 131.7 ps test each side of each limit.
@@ -406,8 +418,14 @@ test compare-lib-low {history low moves D after CLK has fallen, as long before t
     set data [compare::data_points hold 1 0.05 low 1]
     list [format %.3f [expr {[lindex $clock 10] - [lindex $data 4]}]] \
         [expr {[lindex $data 2] > [lindex $clock 8]}]
-} -result [list [format %.3f [expr {[dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] begin]
-    - [dict get [bench::constraint_timing 0.0186 0.0186 0.0186 low] move] - 0.0186 / 0.6}]] 1]
+} -result [list [format %.3f [expr {[dict get [bench::constraint_timing hold 0.0186 0.0186 0.0186 low] begin]
+    - [dict get [bench::constraint_timing hold 0.0186 0.0186 0.0186 low] move] - 0.0186 / 0.6}]] 1]
+
+test compare-lib-idle {history idle has no clocked-in pulse and moves D as history low does} -body {
+    list [compare::clock_points idle 1] \
+        [expr {[compare::data_points hold 1 0.05 idle 1] eq [compare::data_points hold 1 0.05 low 1]}] \
+        [expr {[compare::data_points setup 0 0.05 idle 1] eq [compare::data_points setup 0 0.05 low 1]}]
+} -result {{0 0 5.0 0 5.031 1} 1 1}
 
 test compare-history-unknown {an unknown history fails} -body {
     compare::data_points hold 1 0.05 middle
@@ -423,37 +441,40 @@ test compare-settled-high {history high settles D for setup after CLK has fallen
     lassign [edges [compare::clock_points high 1]] pulse_rise pulse_fall
     set setup [lindex [edges [compare::data_points {*}[lrange [lindex $probes 0] 0 2] high 1]] 0]
     set hold [lindex [edges [compare::data_points {*}[lrange [lindex $probes 2] 0 2] high 1]] 0]
-    set timing [bench::constraint_timing 0.0186 0.0186 0.0186 high]
-    set shift [expr {$compare::edge - [dict get $timing begin]}]
+    foreach kind {setup hold} {
+        set timing($kind) [bench::constraint_timing $kind 0.0186 0.0186 0.0186 high]
+        set shift($kind) [expr {$compare::edge - [dict get $timing($kind) begin]}]
+    }
     list [lmap probe $probes {lrange $probe 0 1}] \
         [format %.3f [expr {[lindex $setup 0] - [lindex $pulse_fall 1]}]] \
-        [expr {abs([lindex $setup 0] - [dict get $timing reference] - $shift) < 1e-9}] \
-        [expr {abs([lindex $hold 0] - [dict get $timing move] - $shift) < 1e-9}] \
+        [expr {abs([lindex $setup 0] - [dict get $timing(setup) reference] - $shift(setup)) < 1e-9}] \
+        [expr {abs([lindex $hold 0] - [dict get $timing(hold) move] - $shift(hold)) < 1e-9}] \
         [expr {[lindex $hold 0] > [lindex $pulse_rise 1] && [lindex $hold 1] < [lindex $pulse_fall 0]}] \
         [slew $setup] [slew $hold]
 } -result {{{reference 1} {reference 0} {settled 1} {settled 0}} 0.050 1 1 1 18.6 18.6}
 
-test compare-settled-low {history low settles D at move for setup and hold alike} -setup {
+test compare-settled-low {history low settles D at the move of each kind's own timing} -setup {
     set compare::lib 1
 } -body {
-    set probes [compare::settled_probes first low]
-    lmap value {1 0} {
-        expr {[compare::data_points reference $value 0 low 1]
-            eq [compare::data_points settled $value 0 low 1]}
+    lmap {probe kind} {reference setup settled hold} {
+        set low [bench::constraint_timing $kind 0.0186 0.0186 0.0186 low]
+        set offset [expr {$compare::edge - [dict get $low begin]}]
+        set move [lindex [edges [compare::data_points $probe 1 0 low 1]] 0 0]
+        expr {abs($move - [dict get $low move] - $offset) < 1e-9}
     }
 } -result {1 1}
 
 # At the slowest point D falls to the captured 0 (move) and rises after
 # CLK (the measured edge) both at 2.5074 ns, and CLK rises at 18.6 ps.
 test compare-slowest-waves {the slowest point's data edges take 2.5074 ns, its clock 18.6 ps} -body {
-    lmap history {high low keep} {
+    lmap history {high low idle keep} {
         set clock [lindex [edges [compare::clock_points $history 1 slowest]] end]
         lassign [edges [compare::data_points hold 0 0.13 $history 1 slowest]] move measured
         list [slew $move] [slew $measured] [slew $clock] [format %.3f [expr {
             ([lindex $measured 0] + [lindex $measured 1]) / 2.0
             - ([lindex $clock 0] + [lindex $clock 1]) / 2.0}]]
     }
-} -result {{2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130}}
+} -result {{2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130} {2507.4 2507.4 18.6 0.130}}
 
 test compare-slowest-settled {the slowest point's settled run moves D to 0 at 2.5074 ns, in hold's slot} -setup {
     set compare::lib 1
@@ -465,37 +486,43 @@ test compare-slowest-settled {the slowest point's settled run moves D to 0 at 2.
     }
 } -result {{{{} {} {} {settled 0 0 high slowest}} 2507.4} {{{} {} {} {settled 0 0 low slowest}} 2507.4}}
 
-# The measured edge follows the later begin of the two histories,
-# whichever it is, and never comes before 5 ns.
-test compare-point-edge {a grid point's edge after the later of its histories' begins} -setup {
+# The measured edge follows the latest begin of the histories and
+# kinds, whichever it is, and never comes before 5 ns.
+test compare-point-edge {a grid point's edge after the latest of its histories' begins} -setup {
     rename bench::constraint_timing saved_constraint_timing
-    proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew ""}} {
-        dict create begin [dict get $::begins $history]
+    proc bench::constraint_timing {kind data_slew clock_slew fastest history {move_slew ""}} {
+        dict create begin [expr {[dict get $::begins $history] + ($kind eq "hold" ? $::later : 0)}]
     }
 } -body {
-    lmap begins {{high 10.2 low 9.6} {high 9.6 low 10.2} {high 1.3 low 1.5} {high 1.5 low 1.3}} {
+    set later 0.0
+    set edges [lmap begins {{high 10.2 low 9.6 idle 9.6} {high 9.6 low 10.2 idle 9.6}
+            {high 9.6 low 9.6 idle 10.2} {high 1.3 low 1.5 idle 1.4} {high 1.5 low 1.3 idle 1.4}} {
         compare::point_edge 1 slowest
-    }
+    }]
+    set begins {high 9.6 low 9.6 idle 9.6}
+    set later 1.0
+    lappend edges [compare::point_edge 1 slowest]
 } -cleanup {
     rename bench::constraint_timing ""
     rename saved_constraint_timing bench::constraint_timing
-} -result {11.0 11.0 5.0 5.0}
+} -result {11.0 11.0 11.0 5.0 5.0 11.0}
 
 # The earliest hold of the slowest point's search range begins D's
-# rise after its fall has ended, so the measured edge moves to 10 ns
-# and the runs to 25 ns.
+# rise 0.2 ns after its fall has ended. The setup timing of that point
+# begins latest, so the measured edge moves to 10 ns and the runs to
+# 25 ns.
 test compare-slowest-range {the slowest point's bounds, edge and run} -setup {
     set compare::lib 1
     set compare::large_load 3e-13
 } -body {
     lassign [compare::bounds 1 hold slowest] lower upper
-    set gaps [lmap history {high low keep} {
+    set gaps [lmap history {high low idle keep} {
         lassign [edges [compare::data_points hold 0 $lower $history 1 slowest]] move measured
         format %.3f [expr {[lindex $measured 0] - [lindex $move 1]}]
     }]
     list [format %.4f $lower] [format %.4f $upper] $gaps [compare::point_edge 1 slowest] \
         [compare::condition_run large slowest] [compare::condition_run small first]
-} -result [list -2.6050 5.2100 {0.200 0.200 0.200} 10.0 {3e-13 25.0} {1e-15 20.0}]
+} -result [list -0.5155 5.2100 {0.200 0.200 0.200 0.200} 10.0 {3e-13 25.0} {1e-15 20.0}]
 
 # ------------------------------------------------------------------
 # Liberty reader
@@ -516,7 +543,7 @@ test compare-liberty-slowest-committed {the slowest point of the committed Liber
         format %.1f [expr {1000.0 * [dict get [compare::liberty_first \
             [file join $root lib $corner mav_cbff_1.lib] mav_cbff_1] hold_rise_slowest]}]
     }
-} -result {131.7 104.4}
+} -result {174.3 262.2}
 
 test compare-liberty-picoseconds {a time unit of 1ps scales every time} -body {
     set text [string map {
@@ -638,18 +665,33 @@ test compare-finer-step {settled CQ with a 2 ps step is within 1 ps of the bench
     }
 } -result {1 1}
 
-# The bench at the Liberty's first grid point (ideal ramps of 18.6 ps,
-# CQ at 1 fF, setup and hold the longest of the six conditions),
-# against the committed Liberty of the same netlist, one test for each
-# corner and figure
+# The lib-mode bench (ideal ramps, setup and hold the longest of their
+# conditions) against the committed Liberty of the same netlist, one
+# test for each corner and figure. Both corners run side by side, each
+# in a tclsh of its own, and their printed figures are read back in ns.
 set first_point {}
 proc bench_first {corner} {
     global first_point
-    if {![dict exists $first_point $corner]} {
-        set header [lindex [netlist::corner_header $corner] 0]
-        dict set first_point $corner \
-            [compare::measure [file join $::work lib_$corner] $header $::cell mav_cbff_1 1 \
-                [file join $::root lib $corner mav_cbff_1.lib]]
+    if {![dict size $first_point]} {
+        set channels {}
+        foreach name {typ_1p20V_25C slow_1p08V_125C} {
+            dict set channels $name [open |[list [info nameofexecutable] \
+                [file join $::root scripts compare.tcl] mav_cbff_1 --lib --corner $name \
+                --dir [file join $::work lib_$name] 2>@1] r]
+        }
+        dict for {name channel} $channels {
+            set output [read $channel]
+            if {[catch {close $channel} message]} {
+                error "compare --lib at $name failed: [string trim $output]"
+            }
+            set figures {}
+            foreach line [split $output \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                    dict set figures $key [expr {$value / 1000.0}]
+                }
+            }
+            dict set first_point $name $figures
+        }
     }
     return [dict get $first_point $corner]
 }

@@ -39,8 +39,8 @@ module mav_cbff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q +: D))           = (0.092, 0.220);
-    $setuphold (posedge CLK, posedge D, 0.000, 0.125, notifier);
-    $setuphold (posedge CLK, negedge D, 0.066, 0.100, notifier);
+    $setuphold (posedge CLK, posedge D, -0.002, 0.129, notifier);
+    $setuphold (posedge CLK, negedge D, 0.059, 0.100, notifier);
   endspecify
 endmodule
 

@@ -18,10 +18,6 @@ namespace eval bench {
     # largest step of a constraint run (ns); a step of 2 ps moves the
     # settled CQ at the first grid point by less than 1 ps
     variable constraint_step 0.01
-
-    # Constraint deck: search a captures 1 and search b captures 0, with
-    # Q changing in one instance and kept in the other
-    variable constraint_instances {ac 0 ak 1 bc 1 bk 0}
 }
 
 # ------------------------------------------------------------------ deck
@@ -460,19 +456,23 @@ proc bench::toggle {sessionVar corner pin slew fastest clock_high leak} {
 
 # ------------------------------------------------------------------ constraints
 # Search bounds (ns) of a constraint at one grid point. The earliest
-# data edge a search may probe lies `early` before the clock's 50%
-# point (setup) or after it (hold, negative), which fixes the length of
-# the cycle that clocks the stored value in.
+# data edge a setup search may probe lies `early` before the clock's 50%
+# point, which fixes the length of the cycle that clocks the stored value
+# in. A hold search starts with the data's 50% point `settle` before the
+# clock edge begins, so that with a slow data slew the earlier data edge
+# settles no longer before the edge than a hold probe needs.
 proc bench::constraint_bounds {kind data_slew clock_slew} {
+    variable settle
     set data_ramp [ramp $data_slew]
     set clock_ramp [ramp $clock_slew]
     set reach [expr {$data_ramp + $clock_ramp + 1.0}]
-    set early [expr {($data_ramp + $clock_ramp) / 2.0 + 0.5}]
-    return [expr {$kind eq "setup" ? [list [expr {-$reach}] $early] \
-        : [list [expr {-$early}] $reach]}]
+    if {$kind eq "setup"} {
+        return [list [expr {-$reach}] [expr {($data_ramp + $clock_ramp) / 2.0 + $settle}]]
+    }
+    return [list [expr {-($clock_ramp / 2.0 + $settle)}] $reach]
 }
 
-# Clock and data timing (ns) shared by every probe of one grid point
+# Clock and data timing (ns) shared by every probe of one kind, grid point
 # and history. A changing Q is clocked in by a clock pulse at the
 # fastest slew that starts at `start`, and the data of a hold probe
 # moves to the captured value at `move`, at move_slew (the fastest slew
@@ -480,16 +480,17 @@ proc bench::constraint_bounds {kind data_slew clock_slew} {
 # has risen, so the bridge turns on, and the low phase before the
 # measured edge lasts `precharge`. In history low the pulse lasts
 # `settle`, the data moves `gap` after it has fallen and is settled for
-# at least `settle` before the measured edge. Either way the measured
+# at least `settle` before the measured edge. History idle has the
+# timing of history low without the pulse. Either way the measured
 # edge begins at `begin`, late enough that the earliest data edge of
 # the search range follows the move.
 #
 # A setup probe keeps the data at the other value through the pulse,
 # so its settled CQ comes from the same cycle with the data moved
 # early in the low phase, at `reference` and reference_slew: in history
-# low at `move`, in history high `short` after the clock has fallen, at
+# low and idle at `move`, in history high `short` after the clock has fallen, at
 # the fastest slew, which alone settles in a low phase of `precharge`.
-proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew ""}} {
+proc bench::constraint_timing {kind data_slew clock_slew fastest history {move_slew ""}} {
     variable start
     variable settle
     variable gap
@@ -502,7 +503,8 @@ proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew "
     set move_ramp [ramp $move_slew]
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
-    set early [lindex [constraint_bounds setup $data_slew $clock_slew] 1]
+    lassign [constraint_bounds $kind $data_slew $clock_slew] lower upper
+    set early [expr {$kind eq "setup" ? $upper : -$lower}]
     set room [expr {$early + $data_ramp / 2.0 - $clock_ramp / 2.0}]
     switch -- $history {
         high {
@@ -513,7 +515,7 @@ proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew "
             set reference [expr {$fall + $fast + $short}]
             set reference_slew $fastest
         }
-        low {
+        low - idle {
             set fall [expr {$start + $fast + $settle}]
             set move [expr {$fall + $fast + $gap}]
             set free [expr {$move + $move_ramp + $gap}]
@@ -529,14 +531,55 @@ proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew "
         reference $reference reference_slew $reference_slew]
 }
 
-# Waves of one instance of the constraint deck. keep tells whether the
-# captured value want equals the stored one. For setup the data moves
-# to want `parameter` before the measured clock's 50% point, for hold it
-# leaves want `parameter` after it; with parameter "" it is settled.
+# Searches of one grid point, each {name want keep history own}. Search
+# a captures 1 and b captures 0. A changing Q is clocked in by history
+# high or low, or starts idle, with the earlier data edge at the fastest
+# slew and, where the data slew is slower, at the data slew (own). A
+# setup in history high has its reference edge at the fastest slew
+# alone. One kept Q of each value follows.
+proc bench::constraint_searches {kind data_slew fastest} {
+    set variants {{high 0} {low 0} {idle 0}}
+    if {$data_slew != $fastest} {
+        if {$kind eq "hold"} {
+            lappend variants {high 1}
+        }
+        lappend variants {low 1} {idle 1}
+    }
+    set searches {}
+    foreach prefix {a b} want {1 0} {
+        foreach variant $variants {
+            lassign $variant history own
+            lappend searches [list $prefix[string index $history 0][expr {$own ? "o" : "f"}] \
+                $want 0 $history $own]
+        }
+        lappend searches [list ${prefix}k $want 1 high 0]
+    }
+    return $searches
+}
+
+# Instances of a deck for searches, each with the Q it stores at the start
+proc bench::constraint_instances {searches} {
+    set instances {}
+    foreach search $searches {
+        lassign $search name want keep
+        dict set instances $name [expr {$keep ? $want : 1 - $want}]
+    }
+    return $instances
+}
+
+# Waves of one search of the constraint deck. For setup the data moves
+# to the captured value want `parameter` before the measured clock's 50%
+# point, for hold it leaves want `parameter` after it; with parameter ""
+# it is settled.
 #
-# A changing Q is clocked in first (bench::constraint_timing). The
-# settled CQ that judges it comes from the same history with the data
-# moved at `move`.
+# A changing Q is clocked in first (bench::constraint_timing), except
+# in history idle, which starts from the operating point of the stored
+# state with the clock low, as a cell whose clock has stopped. Hold
+# grows the longer the clock has been low before the data moves, and
+# idle is the limit. A hold probe and its settled run move the data to
+# want at `move`. A setup
+# probe keeps the data at the other value until its edge, and its
+# settled run moves it at `reference`, early in the same low phase.
 #
 # A kept Q starts from the operating point of its stored state with the
 # clock low and D at the other value, which is where a cell ends that
@@ -549,9 +592,11 @@ proc bench::constraint_timing {data_slew clock_slew fastest history {move_slew "
 #
 # Returns clk, d, begin and clock50 of the measured edge, and last, the
 # end of the last ramp.
-proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew fastest history} {
+proc bench::constraint_waves {vdd kind search parameter data_slew clock_slew fastest} {
     variable start
-    set timing [constraint_timing $data_slew $clock_slew $fastest [expr {$keep ? "high" : $history}]]
+    lassign $search - want keep history own
+    set timing [constraint_timing $kind $data_slew $clock_slew $fastest $history \
+        [expr {$own ? $data_slew : $fastest}]]
     set begin [dict get $timing begin]
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
@@ -564,13 +609,20 @@ proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew 
         }
     } else {
         set level [expr {1 - $want}]
-        lappend clock_edges [list $start $fastest] [list [dict get $timing fall] $fastest]
-        if {$kind eq "hold" || $parameter eq ""} {
-            lappend edges [list [dict get $timing move] $fastest]
+        if {$history ne "idle"} {
+            lappend clock_edges [list $start $fastest] [list [dict get $timing fall] $fastest]
+        }
+        if {$kind eq "hold"} {
+            lappend edges [list [dict get $timing move] [dict get $timing move_slew]]
+        } elseif {$parameter eq ""} {
+            lappend edges [list [dict get $timing reference] [dict get $timing reference_slew]]
         }
     }
 
     set last [expr {$begin + $clock_ramp}]
+    foreach edge $edges {
+        set last [expr {max($last, [lindex $edge 0] + [ramp [lindex $edge 1]])}]
+    }
     if {$parameter ne ""} {
         set data50 [expr {$kind eq "setup" ? -$parameter : $parameter}]
         set data_begin [expr {$begin + $clock_ramp / 2.0 + $data50 - $data_ramp / 2.0}]
@@ -585,45 +637,44 @@ proc bench::constraint_waves {vdd kind keep want parameter data_slew clock_slew 
         begin $begin clock50 [expr {$begin + $clock_ramp / 2.0}] last $last]
 }
 
-# Spec of one constraint transient at one load. Each changing instance
-# measures its last 50% crossing after the measured edge begins, each
-# kept one the extreme of its Q over the whole run, and every
-# instance returns the final levels of Q and of the recipe's inner
-# nets. settled is {a cq b cq} of the changing instances (ns),
-# histories and parameters one per search (a parameter "" where the
-# search is done). Returns the spec and the measured clock's 50% point
-# of each instance.
-proc bench::constraint_spec {corner recipe kind data_slew clock_slew fastest load settled \
-        histories parameters} {
+# Spec of one constraint transient at one load. parameters holds one
+# for the instances of search a and one for those of b ("" where the
+# search is done or settled). Each changing
+# instance measures its last 50% crossing after the measured edge
+# begins, each kept one the extreme of its Q over the whole run, and
+# every instance returns the final levels of Q and of the recipe's
+# inner nets. settled holds the settled CQ (ns) of each changing
+# search. Returns the spec and the measured clock's 50% point of each
+# instance.
+proc bench::constraint_spec {corner recipe kind data_slew clock_slew fastest load searches \
+        settled parameters} {
     variable start
     variable constraint_step
     set vdd [dict get $corner vdd]
     set spec [dict create step $constraint_step finals {} measures {} may_fail {}]
+    set longest [tcl::mathfunc::max {*}[dict values $settled]]
     set stop 0.0
     set clock50 [dict create]
-    foreach search {a b} want {1 0} history $histories parameter $parameters {
-        set cq [dict get $settled $search]
-        foreach keep {0 1} {
-            set name $search[expr {$keep ? "k" : "c"}]
-            set waves [constraint_waves $vdd $kind $keep $want $parameter $data_slew \
-                $clock_slew $fastest $history]
-            dict set clock50 $name [dict get $waves clock50]
-            set stop [expr {max($stop, [dict get $waves last] + 0.3 + 3.0 * $cq)}]
-            dict set spec instances $name [dict create clk [dict get $waves clk] \
-                d [dict get $waves d] load $load]
-            dict lappend spec finals q$name {*}[lmap net [inner_nets $recipe] {
-                string cat x$name. $net
-            }]
-            if {$keep} {
-                set extreme [expr {$want ? "min" : "max"}]
-                dict lappend spec measures [list m$name \
-                    "$extreme v(q$name) from=[seconds $start]"]
-            } else {
-                set direction [expr {$want ? "rise" : "fall"}]
-                dict lappend spec measures [list t$name [crossing q$name 0.5 $direction $vdd \
-                    [dict get $waves begin] last]]
-                dict lappend spec may_fail t$name
-            }
+    foreach search $searches {
+        lassign $search name want keep
+        set parameter [lindex $parameters [expr {1 - $want}]]
+        set waves [constraint_waves $vdd $kind $search $parameter $data_slew $clock_slew $fastest]
+        dict set clock50 $name [dict get $waves clock50]
+        set cq [expr {$keep ? $longest : [dict get $settled $name]}]
+        set stop [expr {max($stop, [dict get $waves last] + 0.3 + 3.0 * $cq)}]
+        dict set spec instances $name [dict create clk [dict get $waves clk] \
+            d [dict get $waves d] load $load]
+        dict lappend spec finals q$name {*}[lmap net [inner_nets $recipe] {
+            string cat x$name. $net
+        }]
+        if {$keep} {
+            set extreme [expr {$want ? "min" : "max"}]
+            dict lappend spec measures [list m$name "$extreme v(q$name) from=[seconds $start]"]
+        } else {
+            set direction [expr {$want ? "rise" : "fall"}]
+            dict lappend spec measures [list t$name [crossing q$name 0.5 $direction $vdd \
+                [dict get $waves begin] last]]
+            dict lappend spec may_fail t$name
         }
     }
     dict set spec stop $stop
@@ -672,82 +723,97 @@ proc bench::constraint_run {sessionVar corner recipe spec} {
     return $values
 }
 
-# Settled CQ (ns) of the changing instances after the clocked-in cycle
-# of one grid point and history, as {a cq b cq}
-proc bench::constraint_settled {sessionVar corner recipe data_slew clock_slew fastest load \
-        history} {
+# Settled CQ (ns) of each changing search of one grid point and load,
+# from one run with every search settled
+proc bench::constraint_settled {sessionVar corner recipe kind data_slew clock_slew fastest load \
+        searches} {
     upvar 1 $sessionVar session
     set vdd [dict get $corner vdd]
 
     # a first guess of the run's length, from the load
-    set guess [expr {0.2 + 4.0 * $load}]
-    lassign [constraint_spec $corner $recipe hold $data_slew $clock_slew $fastest $load \
-        [dict create a $guess b $guess] [list $history $history] {"" ""}] spec clock50
+    set guess [dict create]
+    foreach search $searches {
+        dict set guess [lindex $search 0] [expr {0.2 + 4.0 * $load}]
+    }
+    lassign [constraint_spec $corner $recipe $kind $data_slew $clock_slew $fastest $load \
+        $searches $guess {"" ""}] spec clock50
     set values [constraint_run session $corner $recipe $spec]
     set result [dict create]
-    foreach search {a b} want {1 0} {
-        foreach keep {c k} {
-            if {[final_value $values $recipe $search$keep $vdd] ne $want} {
-                error "settled CQ: instance $search$keep did not end with Q = $want"
-            }
+    foreach search $searches {
+        lassign $search name want keep
+        if {[final_value $values $recipe $name $vdd] ne $want} {
+            error "settled CQ: instance $name did not end with Q = $want"
         }
-        set crossing [dict get $values t${search}c]
+        if {$keep} {
+            continue
+        }
+        set crossing [dict get $values t$name]
         if {$crossing eq "failed"} {
-            error "settled CQ: Q of instance ${search}c crossed 50% at no time"
+            error "settled CQ: Q of instance $name crossed 50% at no time"
         }
-        dict set result $search [expr {$crossing * 1e9 - [dict get $clock50 ${search}c]}]
+        dict set result $name [expr {$crossing * 1e9 - [dict get $clock50 $name]}]
     }
     return $result
 }
 
-# Probe of a pair of constraint searches at one load, each changing Q
-# clocked in by its own history. kind is setup or hold; in search a the
-# captured value is 1 and in b it is 0. Each search is captured only
-# where its changing Q is captured within 1.1 times its settled CQ and
-# its kept Q stays within 10% of its rail, and both cells end decided on
-# the captured value. With with_kept 0 the changing Q alone decides.
-# Returns the two outcomes.
+# Probe of searches a and b of one grid point at one load, each over
+# its instances. kind is setup or hold. A changing Q is captured where it
+# reaches want within 1.1 times its settled CQ and its cell ends decided
+# on want, a kept Q where it stays within 10% of its rail and its cell
+# ends decided on want. A search is captured where every instance is.
+# Returns the two outcomes, "" for a search given no parameter.
 proc bench::constraint_probe {sessionVar corner recipe kind data_slew clock_slew fastest load \
-        settled histories parameters {with_kept 1}} {
+        searches settled parameters} {
     upvar 1 $sessionVar session
     set vdd [dict get $corner vdd]
     lassign [constraint_spec $corner $recipe $kind $data_slew $clock_slew $fastest $load \
-        $settled $histories $parameters] spec clock50
+        $searches $settled $parameters] spec clock50
     set values [constraint_run session $corner $recipe $spec]
 
     set outcomes {}
-    set index 0
-    foreach search {a b} want {1 0} parameter $parameters {
+    foreach want {1 0} parameter $parameters index {0 1} {
         if {$parameter eq ""} {
             lappend outcomes ""
-            incr index
             continue
         }
-        set crossing [dict get $values t${search}c]
-        set cq ""
-        if {$crossing ne "failed"} {
-            set cq [expr {$crossing * 1e9 - [dict get $clock50 ${search}c]}]
-        }
-        set final [dict get $values fq${search}c]
-        set share [expr {$final / $vdd}]
-        if {[catch {
-            if {[final_value $values $recipe ${search}c $vdd] eq "" && ($share < 0.1 || $share > 0.9)} {
-                set changing not_captured
-            } else {
-                set changing [search::outcome $vdd $final $want $cq [dict get $settled $search]]
+        set captured 1
+        foreach search $searches {
+            lassign $search name level keep
+            if {$level != $want} {
+                continue
             }
-            set kept [expr {$with_kept ? "not_captured" : "captured"}]
-            if {$with_kept && [final_value $values $recipe ${search}k $vdd] eq $want} {
-                set kept [search::kept $vdd [dict get $values m${search}k] \
-                    [dict get $values fq${search}k] $want]
+            if {[catch {
+                if {$keep} {
+                    set outcome not_captured
+                    if {[final_value $values $recipe $name $vdd] eq $want} {
+                        set outcome [search::kept $vdd [dict get $values m$name] \
+                            [dict get $values fq$name] $want]
+                    }
+                } else {
+                    set crossing [dict get $values t$name]
+                    set cq ""
+                    if {$crossing ne "failed"} {
+                        set cq [expr {$crossing * 1e9 - [dict get $clock50 $name]}]
+                    }
+                    set final [dict get $values fq$name]
+                    set share [expr {$final / $vdd}]
+                    if {[final_value $values $recipe $name $vdd] eq ""
+                            && ($share < 0.1 || $share > 0.9)} {
+                        set outcome not_captured
+                    } else {
+                        set outcome [search::outcome $vdd $final $want $cq \
+                            [dict get $settled $name]]
+                    }
+                }
+            } message]} {
+                return -code error -errorcode [list SEARCH $index] \
+                    [format "%s %s at %.4f ns: %s" $kind $name $parameter $message]
             }
-        } outcome]} {
-            return -code error -errorcode [list SEARCH $index] \
-                [format "%s at %.4f ns: %s" $kind $parameter $outcome]
+            if {$outcome ne "captured"} {
+                set captured 0
+            }
         }
-        lappend outcomes [expr {$changing eq "captured" && $kept eq "captured"
-            ? "captured" : "not_captured"}]
-        incr index
+        lappend outcomes [expr {$captured ? "captured" : "not_captured"}]
     }
     return $outcomes
 }

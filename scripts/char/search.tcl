@@ -5,7 +5,7 @@
 # which a probe is captured, with captures above and misses below.
 
 namespace eval search {
-    variable resolution  0.005
+    variable resolution  0.001
     variable widenings   7
     variable cq_growth   1.1
 }

@@ -10,7 +10,7 @@
 # 50% inside that window leaves Q at its old value, or flips it in an
 # instance whose name ends in k, as a kept Q is lost. A setting named
 # by the instance's first letter serves each instance without its own
-# (setup_a serves ac and ak). dip_X moves Q of instance X to that share
+# (setup_a serves ahf, alf and ak). dip_X moves Q of instance X to that share
 # of the supply for 0.1 ns, 0.2 ns after its last edge, and back. The
 # inner nets of mav_cbff_1 follow the
 # final Q as they do with the clock high (QN and SB opposite to Q, QI

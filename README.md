@@ -44,13 +44,13 @@ The command line is `tclsh mavote.tcl`. Every command writes into `build/` and e
 | `draw CELL` | Magic paints mag/CELL.mag from the placement in layout/CELL.tcl |
 | `views CELL --layout` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef, then `signoff extract` writes build/extracted/CELL.spice |
 | `views CELL` | the same, then characterisation of CELL at both CI corners and build/verilog/CELL.v |
-| `char --corner NAME [--jobs N] [CELL ...]` | characterises cells at one corner and writes build/lib/NAME/CELL.lib; each setup and hold is the longest that a changing Q (clocked in) and a kept Q need, at the smallest and the largest load |
+| `char --corner NAME [--jobs N] [CELL ...]` | characterises cells at one corner and writes build/lib/NAME/CELL.lib; each setup and hold is the longest that a kept Q and a changing Q need, the changing Q clocked in by either history or starting idle, with the earlier data edge at the fastest slew and at the grid point's own, at the smallest and the largest load, to 1 ps; the four constraint tables of a cell are searched in ngspice sessions of their own, beside the rest |
 | `verilog CELL` | writes build/verilog/CELL.v (function and specify) from the typical Liberty file |
 | `block [--baseline]` | places and routes the frame block (or its baseline) and writes build/block/mavote/ (or baseline/) with frame.odb, frame.gds, frame.v and the printed figures in frame.rpt |
 | `check CELL` | runs `signoff run signoff/mavote.toml --only drc,lvs,logic` and returns its verdict |
 | `tracks [LEF ...]` | counts the inner Metal2 and Metal3 tracks that no pin or obstruction of each cell closes |
 | `upset CELL --node NODE\|all [--corner NAME]` | finds the critical charge of storage nodes by injection into the extracted netlist and writes reports/upset/CELL.md (both CI corners unless one is named); a kit cell such as sg13g2_dfrbp_1 is extracted from the kit's layout first |
-| `compare CELL [--corner NAME] [--dir FOLDER] [--lib [--liberty FILE]]` | measures CQ, setup, hold, least D to Q and supply power of a flip-flop in the environment of the reference document's Section IV and prints them; signoff runs it beside sg13g2_dfrbp_1. With `--lib` it measures CQ, setup and hold at the Liberty's first grid point instead, each setup and hold as the longest over Q changing (in either clocked-in history of the characteriser) or kept, at 1 fF and at the Liberty's max_capacitance, and prints how much shorter the Liberty of the corner is (lib/CORNER/CELL.lib unless `--liberty` names one) |
+| `compare CELL [--corner NAME] [--dir FOLDER] [--lib [--liberty FILE]]` | measures CQ, setup, hold, least D to Q and supply power of a flip-flop in the environment of the reference document's Section IV and prints them; signoff runs it beside sg13g2_dfrbp_1. With `--lib` it measures CQ, setup and hold at the Liberty's first grid point instead, and the hold of rising D at the slowest data slew, each as the longest over Q changing (in the characteriser's histories) or kept, at 1 fF and at the Liberty's max_capacitance, and prints by how much the Liberty of the corner is shorter or, beyond 5% or 2 ps, longer (lib/CORNER/CELL.lib unless `--liberty` names one) |
 
 Note that `check` judges every listed cell, because signoff cannot select one, so its best verdict is `SIGNOFF PARTIAL`.
 
