@@ -80,7 +80,7 @@ Core area              3832.0 um2     3803.0 um2
 
 The core area is within 1% of the kit's since the redraw (4931.5 um2
 with the 43-site cell), and the smaller hold slack follows the cell's
-positive hold time of 100 ps (falling D) and 125 ps (rising D) at typ.
+positive hold time of 100 ps (falling D) and 129 ps (rising D) at typ.
 Both exceed its CQ for rising Q (92 ps) at the Liberty's first grid
 point, so one flip-flop fed straight from another relies on the hold
 buffers that the flow inserts. tests/block_sim.test simulates without

@@ -234,14 +234,16 @@ against 15.5 fC for the master node of sg13g2_dfrbp_1.
 ===============================
 
 Each setup and hold of the Liberty of mav_cbff_1 is the longest that the
-cell needs in three cases, each at the smallest and the largest load of
-the delay tables (1 fF and 0.3 pF). A changing Q is clocked in through
-one cycle and is captured when its CQ grows by at most 10% over a
-settled CQ. For hold the settled CQ comes from the same cycle. For setup
-it is judged against the settled CQ of history high, in which D moves
-while CLK is high, a cycle that no setup probe has. A kept Q already holds the value that D
-brings, and it must stay within 10% of its rail throughout. The cycle
-before the measured edge differs by case, as the table below gives.
+cell needs over the cases below, each at the smallest and the largest
+load of the delay tables (1 fF and 0.3 pF), searched to a 1 ps bracket
+and written at its captured end. A changing Q is captured when its CQ
+grows by at most 10% over the settled CQ of its own cycle, in which D
+has moved to the captured value early. For hold that is the hold
+probe's own earlier edge. For setup, whose probe keeps D at the other
+value until its edge, it is an edge early in the low phase before the
+measured clock edge. A kept Q already holds the value that D brings,
+and it must stay within 10% of its rail throughout. The cases differ in
+the cycle before the measured edge, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -251,30 +253,46 @@ before the measured edge differs by case, as the table below gives.
      - Cycle before the measured edge
    * - changing Q, history high
      - D moves to the captured value while CLK is high, so the bridge
-       turns on, and CLK is low for 0.5 ns before the edge
+       turns on, and CLK is low for 0.5 ns before the edge. A setup's
+       settled CQ has D moved 50 ps after CLK has fallen.
    * - changing Q, history low
-     - D moves after CLK has fallen, at least 0.5 ns before the edge
+     - CLK is high for 0.5 ns, and D moves 0.2 ns after CLK has fallen
+       and is settled at least 0.5 ns before the edge
+   * - changing Q, idle
+     - the cell starts from the operating point of its stored value with
+       CLK low, as after a stopped clock, and D moves as in history low
    * - kept Q
      - CLK has been low with D at the other value long enough for every
        node of the cell to settle, and D returns to the stored value
        before a hold probe
 
-Each data edge takes the history in which its changing Q needs the
-longer constraint at the first grid point, which is history high for
-setup and history low for hold at both CI corners. A kept 1 sets the
-hold of falling D, because the slave no longer helps SB fall once Q is
-already 1.
+Every changing case moves D's earlier edge at the fastest slew (18.6
+ps) and, at the slower data slews, also at the data slew of the grid
+point. Setup in history high takes the fastest edge alone, because only
+that edge settles in its 0.5 ns low phase. A kept 1 sets the hold of
+falling D at the first grid point, because the slave no longer helps SB
+fall once Q is already 1.
+
+The hold of rising D grows the longer CLK has been low before D falls.
+At data slew 2.507 ns and clock slew 18.6 ps, one-off runs of the
+characteriser's hold probe with that edge moved from 0.2 to 4 ns after
+CLK has fallen (not committed) gave 139.4 to 148.1 ps at typ and 118.1
+to 134.4 ps at slow, and the idle case is the limit of that trend. At
+slow_1p08V_125C history high needs more there still (262 ps), because
+the hold probe's rising D begins while the clocked-in pulse is high.
 
 The comparison bench measures the same cases at the first grid point
-(18.6 ps ramps), with searches that resolve 1 ps where the characteriser
-stops at a 5 ps bracket. The table gives the committed Liberty beside
-the bench, in ps, as ``tclsh mavote.tcl compare mav_cbff_1 --lib``
-printed them at commit ad5a504 (signoff's rows lib_setup_rise to
-lib_hold_rise allow the Liberty to be at most 2 ps short).
+(18.6 ps ramps) and for the hold of rising D at data slew 2.507 ns and
+clock slew 18.6 ps, with searches that resolve 1 ps. The table gives
+the committed Liberty beside the bench's longest, in ps, as
+``tclsh mavote.tcl compare mav_cbff_1 --lib`` printed them on the
+characteriser and Liberty of commit cef240b. Signoff's rows lib_setup_rise to
+lib_hold_rise_slowest_over allow the Liberty to be at most 2 ps shorter
+than the bench, and longer by at most 2 ps or 5%, whichever is larger.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 13 13 13 13 28
+   :widths: 24 12 12 12 12 28
 
    * - Constraint
      - Liberty, typ
@@ -283,26 +301,34 @@ lib_hold_rise allow the Liberty to be at most 2 ps short).
      - bench, slow
      - Case that sets it
    * - setup, D rising
-     - 0.0
-     - -0.8
-     - 3.1
-     - 1.6
+     - -2.3
+     - -2.3
+     - -1.6
+     - -1.6
      - changing Q, history high, 1 fF
    * - setup, D falling
-     - 65.6
-     - 66.4
-     - 125.0
-     - 124.2
+     - 58.6
+     - 58.6
+     - 102.3
+     - 102.3
      - changing Q, history high, 1 fF
    * - hold, D falling
      - 100.0
-     - 100.0
+     - 100.6
      - 162.5
      - 162.5
      - kept Q, 1 fF and 0.3 pF
    * - hold, D rising
-     - 125.0
-     - 124.2
-     - 209.4
-     - 207.8
-     - changing Q, history low, 1 fF
+     - 128.9
+     - 129.5
+     - 217.2
+     - 217.2
+     - changing Q, idle, 1 fF
+   * - hold, D rising, data slew 2.507 ns
+     - 174.3
+     - 172.5
+     - 262.2
+     - 262.2
+     - changing Q, idle (typ) and history high (slow), 1 fF
+
+The bench simulates no other grid point of the constraint tables.

@@ -504,14 +504,16 @@ F1 and F7 were mended after it.
        against 170 ps, slow rising D 324 against 316 ps).
      - low
      - A history that starts from the operating point.
-     - Not built. The gap lies within the specification's 5%.
+     - The idle history of bench::constraint_searches, and the bench's
+       idle conditions.
    * - F4
      - In history high the settled CQ has the bridge on while a setup
        probe's own cycle does not, so setup for falling D at typ is
        65.6 ps against 48 to 50 ps from the probe's own cycle.
      - low
      - A settled CQ from the setup probe's own cycle.
-     - Not built. It errs on the safe side, which the rows do not judge.
+     - bench::constraint_timing's reference, rows lib_setup_rise_over
+       and lib_setup_fall_over.
    * - F5
      - A changing Q left between the rails after the longer run stops
        the corner, where the plan's Section 8 counts it as not captured.
@@ -531,3 +533,26 @@ F1 and F7 were mended after it.
      - low
      - A model cell whose kept Q dips and recovers.
      - tests/char.test kept-probe-1.3, which fails on that change.
+
+8 Finding of the Liberty's setup and slow-slew hold
+===================================================
+
+The Liberty was compared both ways at the first grid point and at the
+slowest data slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - Setups 7 to 23 ps longer than the cell needs, and a hold of
+       rising D at data slew 2.507 ns short at both corners.
+     - high
+     - Own-cycle setup reference, every history at every grid point,
+       idle, own-slew earlier edge, 1 ps.
+     - Rows lib_*_over and lib_hold_rise_slowest_*.
