@@ -241,7 +241,9 @@ grows by at most 10% over the settled CQ of its own cycle, in which D
 has moved to the captured value early. For hold that is the hold
 probe's own earlier edge. For setup, whose probe keeps D at the other
 value until its edge, it is an edge early in the low phase before the
-measured clock edge. A kept Q already holds the value that D brings,
+measured clock edge. A settled CQ with D moved while CLK is high
+instead, with the bridge on, gives setups up to 5% longer. A kept Q
+already holds the value that D brings,
 and it must stay within 10% of its rail throughout. The cases differ in
 the cycle before the measured edge, as the table below gives.
 
@@ -332,3 +334,6 @@ than the bench, and longer by at most 2 ps or 5%, whichever is larger.
      - changing Q, idle (typ) and history high (slow), 1 fF
 
 The bench simulates no other grid point of the constraint tables.
+Every hold assumes a CLK low phase of at least 0.5 ns, which the Liberty
+does not state as a min_pulse_width (pending row
+plan:check:clock_low_phase).

@@ -556,3 +556,73 @@ slowest data slew.
      - Own-cycle setup reference, every history at every grid point,
        idle, own-slew earlier edge, 1 ps.
      - Rows lib_*_over and lib_hold_rise_slowest_*.
+
+9 Findings of the review of the setup and slow-slew hold repair
+==============================================================
+
+A helper that had not built it read the changed characteriser, the
+comparison bench and Section 4 of the datasheet, and ran decks of its
+own on the extracted cell at both CI corners, with ideal ramps, at data
+and clock slews of 0.516 and 0.516 ns and of 1.263 ns and 18.6 ps, at
+1 fF. All 16 setups and holds of the Liberty there lay within 2 ps or
+5% of the longest its histories needed. The table gives each finding
+as for Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The holds assume a CLK low phase of 0.5 ns, and the Liberty gives
+       no min_pulse_width. At slow, data slew 1.263 ns, the hold of
+       rising D needs 199 to 200 ps with a 0.4 ns low phase against the
+       Liberty's 147.5 ps.
+     - high
+     - State a CLK low min_pulse_width no shorter than the low phase of
+       characterisation, or characterise at the shortest one stated.
+     - Not built. Pending row plan:check:clock_low_phase.
+   * - C2
+     - Idle given the clocked-in pulse passed every test, and idle sets
+       holds 7% to 24% longer than history low at the points checked.
+     - medium
+     - A waves test for idle.
+     - tests/char.test waves-1.14 and waves-1.15, which fail on that
+       change.
+   * - C3
+     - The old hold lower bound passed every test.
+     - low
+     - A test of the bounds at the slowest data slew.
+     - tests/char.test bounds-1.1, which fails on that change.
+   * - C4
+     - The four constraint sessions of a cell use more cores where the
+       plan's Section 13 meets the budget by running less, and on 2
+       cores characterisation would take longer than its local times.
+     - medium
+     - Run less, or change the plan's budget and session rule.
+     - Not built. Pending rows plan:budget:char_corner and
+       plan:review:architecture.
+   * - C5
+     - A settled CQ with D moved while CLK is high gives setups up to
+       5.2% longer at data and clock slew 0.516 ns.
+     - low
+     - Say which reference the Liberty takes.
+     - Datasheet Section 4.
+   * - C6
+     - At slow data slews CQ moves by 0.06 to 0.1 ps per ps of setup,
+       so 1 ps of settled CQ moves the setup by 10 to 17 ps, and the
+       bench checks no setup there.
+     - low
+     - A setup point at data slew 1.263 ns in the bench.
+     - Not built. Pending row plan:check:liberty_setup.
+   * - C7
+     - The plan's Section 8 still describes histories found once at the
+       first grid point, a 5 ps bracket and one session per corner.
+     - low
+     - Update the plan.
+     - Pending row plan:review:architecture.
+
