@@ -61,7 +61,7 @@ written in the testbench.
 =========
 
 The figures below were printed by ``tclsh mavote.tcl block`` and
-``block --baseline`` in ``bash .ci/run`` of commit 5234d50 on 8 cores,
+``block --baseline`` in ``bash .ci/run`` of commit 440d9a1 on 8 cores,
 with the 30-site mav_cbff_1. The slow period is the clock
 period less the worst setup slack between registers at
 slow_1p08V_125C, because the port delays are fixed at 1 ns and would
@@ -70,11 +70,11 @@ otherwise set it. The slack columns cover every path.
 =====================  =============  ===============
 Figure                 mav_cbff_1     sg13g2_dfrbp_1
 =====================  =============  ===============
-Slow period            1.557 ns       1.664 ns
-Setup slack, typ       2.789 ns       2.778 ns
-Hold slack, typ        0.040 ns       0.281 ns
-Setup slack, slow      2.662 ns       2.643 ns
-Hold slack, slow       0.055 ns       0.445 ns
+Slow period            1.513 ns       1.664 ns
+Setup slack, typ       2.792 ns       2.778 ns
+Hold slack, typ        0.039 ns       0.281 ns
+Setup slack, slow      2.667 ns       2.643 ns
+Hold slack, slow       0.052 ns       0.445 ns
 Core area              3832.0 um2     3803.0 um2
 =====================  =============  ===============
 
