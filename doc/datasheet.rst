@@ -241,11 +241,12 @@ grows by at most 10% over the settled CQ of its own cycle, in which D
 has moved to the captured value early. For hold that is the hold
 probe's own earlier edge. For setup, whose probe keeps D at the other
 value until its edge, it is an edge early in the low phase before the
-measured clock edge. A settled CQ with D moved while CLK is high
-instead, with the bridge on, gives setups up to 5% longer. A kept Q
-already holds the value that D brings,
-and it must stay within 10% of its rail throughout. The cases differ in
-the cycle before the measured edge, as the table below gives.
+measured clock edge. The review's decks (design review, Section 9)
+found setups up to 5.2% longer at data and clock slew 0.516 ns with a
+settled CQ in which D moved while CLK was high, with the bridge on. A
+kept Q already holds the value that D brings, and it must stay within
+10% of its rail throughout. The cases differ in the cycle before the
+measured edge, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -288,9 +289,10 @@ The comparison bench measures the same cases at the first grid point
 clock slew 18.6 ps, with searches that resolve 1 ps. The table gives
 the committed Liberty beside the bench's longest, in ps, as
 ``tclsh mavote.tcl compare mav_cbff_1 --lib`` printed them on the
-characteriser and Liberty of commit cef240b. Signoff's rows lib_setup_rise to
-lib_hold_rise_slowest_over allow the Liberty to be at most 2 ps shorter
-than the bench, and longer by at most 2 ps or 5%, whichever is larger.
+characteriser and Liberty of commit cef240b. Signoff's rows
+lib_setup_rise to lib_hold_rise_slowest_over allow the Liberty to be at
+most 2 ps shorter than the bench, and longer by at most 2 ps or 5%,
+whichever is larger.
 
 .. list-table::
    :header-rows: 1

@@ -472,8 +472,8 @@ proc bench::constraint_bounds {kind data_slew clock_slew} {
     return [list [expr {-($clock_ramp / 2.0 + $settle)}] $reach]
 }
 
-# Clock and data timing (ns) shared by every probe of one kind, grid point
-# and history. A changing Q is clocked in by a clock pulse at the
+# Clock and data timing (ns) shared by every probe of one kind, grid
+# point and history. A changing Q is clocked in by a clock pulse at the
 # fastest slew that starts at `start`, and the data of a hold probe
 # moves to the captured value at `move`, at move_slew (the fastest slew
 # where not given). In history high it moves `settle` after the pulse
@@ -486,10 +486,11 @@ proc bench::constraint_bounds {kind data_slew clock_slew} {
 # the search range follows the move.
 #
 # A setup probe keeps the data at the other value through the pulse,
-# so its settled CQ comes from the same cycle with the data moved
-# early in the low phase, at `reference` and reference_slew: in history
-# low and idle at `move`, in history high `short` after the clock has fallen, at
-# the fastest slew, which alone settles in a low phase of `precharge`.
+# so its settled CQ comes from the same cycle with the data moved early
+# in the low phase, at `reference` and reference_slew: in history low
+# and idle at `move`, in history high `short` after the clock has
+# fallen, at the fastest slew, which alone settles in a low phase of
+# `precharge`.
 proc bench::constraint_timing {kind data_slew clock_slew fastest history {move_slew ""}} {
     variable start
     variable settle
